@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
@@ -10,9 +11,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl synth test check demo clean
+.PHONY: all netlists rtl synth layout test check demo clean
 
-all: netlists rtl synth
+all: netlists rtl synth layout
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -41,6 +42,15 @@ build/synth/sar_ctrl.spice: $(RTL) synth/sar_ctrl.ys synth/verilog_to_spice.py
 	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/synth/stdcell_typ.lib
 	yosys -q -s synth/sar_ctrl.ys -l build/synth/yosys.log
 	$(PYTHON) synth/verilog_to_spice.py build/synth/sar_ctrl.v $(STDCELL)/spice/sg13g2_stdcell.spice > $@
+
+# DRAWN ARRAY
+layout: build/layout/cdac.gds
+
+build/layout/cdac.gds: layout/cdac.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@test -s $@
 
 # TESTS AND SIGN-OFF
 test: all

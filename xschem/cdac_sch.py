@@ -6,9 +6,6 @@ from pathlib import Path
 UNITS = (256, 128, 64, 32, 16, 8, 4, 2, 1, 1)
 DUMMIES = 34 * 34 - 32 * 32
 UNIT = "w=1.15u l=1.15u"
-TOP_WIRE = "150f"
-GROUP_WIRE_PER_UNIT = 0.4  # fF of bottom-plate routing a unit, plus a fixed stub
-GROUP_STUB = 4.0
 
 HEADER = """v {xschem version=3.4.5 file_version=1.2}
 G {}
@@ -43,26 +40,15 @@ def main():
         lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name=C{g}[{units - 1}:0] model=cap_cmim {UNIT} m=1 spiceprefix=X}}\n")
         lines.append(label(x, y - 30, "top", 1, count))
         lines.append(label(x, y + 30, f"b{g}", 1, count + 1))
-        count += 2
-        wire = GROUP_WIRE_PER_UNIT * units + GROUP_STUB
-        lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x + 80} {y + 90} 0 0 {{name=CW{g} model=cparasitic C={wire:.1f}f spiceprefix=X}}\n")
-        lines.append(label(x + 80, y + 60, f"b{g}", 1, count))
-        lines.append(label(x + 80, y + 120, "vss", 1, count + 1))
-        lines.append(f"T {{{units} units; bottom routing {wire:.1f} fF}} {x - 20} {y + 140} 0 0 0.2 0.2 {{}}\n")
+        lines.append(f"T {{{units} units}} {x - 20} {y + 60} 0 0 0.2 0.2 {{}}\n")
         count += 2
 
     # DUMMY RING
     lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} 0 700 0 0 {{name=CD[{DUMMIES - 1}:0] model=cap_cmim {UNIT} m=1 spiceprefix=X}}\n")
-    lines.append(label(0, 670, "vss", 1, count))
-    lines.append(label(0, 730, "vss", 1, count + 1))
-    lines.append("T {Ring of dummies around the 32 x 32 core, both plates on vss} -20 760 0 0 0.2 0.2 {}\n")
-    count += 2
-
-    # TOP-PLATE WIRE LOAD
-    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} 300 700 0 0 {{name=CT model=cparasitic C={TOP_WIRE} spiceprefix=X}}\n")
-    lines.append(label(300, 670, "top", 1, count))
-    lines.append(label(300, 730, "vss", 1, count + 1))
-    lines.append("T {Top-plate mesh and route to the preamp, about 7 % of the array} 280 760 0 0 0.2 0.2 {}\n")
+    lines.append(label(0, 670, "top", 1, count))
+    lines.append(label(0, 730, "top", 1, count + 1))
+    lines.append("T {Ring of dummies round the 32 x 32 core, both plates on the top net as drawn} -20 760 0 0 0.2 0.2 {}\n")
+    lines.append("T {No estimated wire loads: the array is drawn (layout/cdac.tcl), and its extraction carries them} -20 790 0 0 0.2 0.2 {}\n")
 
     Path(__file__).with_name("cdac.sch").write_text("".join(lines))
 
