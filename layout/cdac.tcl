@@ -1,5 +1,3 @@
-# Magic batch script for one capacitor array: 32 x 32 units of cap_cmim in a ring
-# of dummies, 20 half groups placed common-centroid, bottom plates routed south.
 
 # GEOMETRY (um)
 set pitch 2.61            ;# 2.35 um plate + 0.26 um wide-line space (Mn.e 0.24)
