@@ -1,4 +1,3 @@
-
 # GEOMETRY (um)
 set pitch 2.61            ;# 2.35 um plate + 0.26 um wide-line space (Mn.e 0.24)
 set mim 1.15
