@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl synth layout test check demo clean
+.PHONY: all netlists rtl synth layout placement test check demo clean
 
 all: netlists rtl synth layout
 
@@ -51,6 +51,10 @@ build/layout/cdac.gds: layout/cdac.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl > build/layout/magic.log 2>&1 \
 	  || { cat build/layout/magic.log; exit 1; }
 	@test -s $@
+
+# Placement picture of the drawn array, committed under doc/
+placement: build/layout/cdac.gds
+	$(PYTHON) doc/cdac_placement.py build/layout/cdac.gds doc/cdac_placement.png
 
 # TESTS AND SIGN-OFF
 test: all
