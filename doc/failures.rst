@@ -132,3 +132,50 @@ preamp's two cascode-bias branches each mirroring the whole of IBIAS, so bias co
 15 uA where the plan has 10, and 12 flops plus both clock gates seeing every clock
 edge in slow mode. The slow total of 35.8 uA meets its 40 uA stretch row but is over
 the plan's 28 uA.
+
+Edge units of the drawn array made one MSB half heavy
+-----------------------------------------------------
+
+The first drawn array gave b0 the two side columns of the core whole. Its
+extraction showed 103 fF from b0 to the top plate against 72 fF for b1, which
+makes b0 3.6 % heavy, about 9 LSB. Summed from the extracted capacitances, the
+eight bottom-plate settings of the array bench would have been 2.0 LSB off the
+endpoint line.
+
+Cause: every dummy carries its Metal5 on the top net, so each core unit beside the
+dummy band couples about 0.5 fF more to the top plate (one side at 0.26 um). A group
+that owns more than its share of edge units is heavy.
+
+Fix: the placement table shares the 128 edge sides of the core in proportion to
+the groups (32 for b0 and b1, 16 for b2 and b3, down to 2 for b8 and b9). The
+side columns are split between b0 and b1, the corners go to b2 and b3, and rows 0
+and 31 carry the rest. The four edge sides left over go to b0 and b1.
+
+Bottom-plate lanes coupled to the dummy band
+--------------------------------------------
+
+With the edges shared, the small groups were still up to 6 % heavy. b14 and b15,
+one unit and one lane in each half of the array, coupled 0.48 fF a unit to the top
+plate in the extraction, against 0.31 fF for b0.
+
+Cause: every Metal4 lane ran under the bottom row of dummies, whose Metal5 band is
+on the top net, so each lane coupled to the top plate there, which weighs most in
+a group of one or two units.
+
+Fix: each lane changes to Metal3 below the bottom core row and runs under a
+Metal4 shield on vss, which is tied to the substrate ring at both ends. The eight
+settings then came within 0.73 LSB of the endpoint line at tt (array bench,
+extracted).
+
+Bottom plates shorted in Magic's extraction alone
+--------------------------------------------------
+
+After the lanes moved to Metal3, Magic's extraction of the GDS shorted all twenty
+bottom-plate ports, while a KLayout trace of the same GDS found the 22 nets it
+should have and Magic's extraction of its own painted cell was clean.
+
+Cause: Magic's GDS input grows each Via3 cut by 0.11 um and shrinks it back, so
+cuts less than about 0.22 um apart merge into one contact. The lane vias at the
+Metal4 to Metal3 change sat side by side at the 0.41 um lane pitch.
+
+Fix: the vias of neighbouring lanes are staggered by 0.5 um.
