@@ -61,7 +61,7 @@ set placement {
     00120130101234566543210103102101
     20122332345238967107654543542323
 }
-set rows [lrange [split [string trim $placement] "\n"] 0 end]
+set rows [split [string trim $placement] "\n"]
 
 proc group_of {row column} {
     global rows
@@ -74,12 +74,12 @@ load cdac -silent
 # UNITS AND DUMMIES
 set lo [expr {($pitch - $mim) / 2.0 - $rim}]
 set hi [expr {$lo + $mim + 2 * $rim}]
+set m [expr {($pitch - $mim) / 2.0}]
 for {set i 0} {$i < $cells} {incr i} {
     for {set j 0} {$j < $cells} {incr j} {
         set x [expr {$x0 + $i * $pitch}]
         set y [expr {$y0 + $j * $pitch}]
         rect m5 [expr {$x + $lo}] [expr {$y + $lo}] [expr {$x + $hi}] [expr {$y + $hi}]
-        set m [expr {($pitch - $mim) / 2.0}]
         rect mimcap [expr {$x + $m}] [expr {$y + $m}] [expr {$x + $m + $mim}] [expr {$y + $m + $mim}]
         rect mimcc [expr {$x + $m}] [expr {$y + $m}] [expr {$x + $m + $mim}] [expr {$y + $m + $mim}]
     }
