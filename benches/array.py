@@ -72,7 +72,7 @@ def main():
     units = [units_up(code_pattern(code)) for code in CODES]
     errors = endpoint_errors(units, volts)
     for code, error in zip(CODES, errors):
-        print(f"err_code{code}_lsb = {error + 0.0:.4f}")
+        print(f"err_code{code}_lsb = {round(error, 4) + 0.0:.4f}")
     print(f"endpoint_err_lsb = {abs(worst(errors)[1]):.4f}")
 
     steps = [tops[f"group{g}"] - tops["down"] for g in range(len(GROUP_UNITS))]

@@ -162,10 +162,12 @@ Cause: every Metal4 lane ran under the bottom row of dummies, whose Metal5 band 
 on the top net, so each lane coupled to the top plate there, which weighs most in
 a group of one or two units.
 
-Fix: each lane changes to Metal3 below the bottom core row and runs under a
-Metal4 shield on vss, which is tied to the substrate ring at both ends. The eight
-settings then came within 0.73 LSB of the endpoint line at tt (array bench,
-extracted).
+Fix: below the core the lanes run under a Metal4 shield on vss, which is tied to
+the substrate ring at both ends. The eight settings then came within 0.73 LSB of
+the endpoint line at tt (array bench, extracted). Inside the core the lanes then
+moved from Metal4 to Metal3, further below the top plate, and each unit drops onto
+its lane through a Metal4 pad, which took the array bench to 0.50 LSB at tt (0.47
+at ss_cold, 0.55 at ff_hot).
 
 Bottom plates shorted in Magic's extraction alone
 --------------------------------------------------
@@ -178,4 +180,5 @@ Cause: Magic's GDS input grows each Via3 cut by 0.11 um and shrinks it back, so
 cuts less than about 0.22 um apart merge into one contact. The lane vias at the
 Metal4 to Metal3 change sat side by side at the 0.41 um lane pitch.
 
-Fix: the vias of neighbouring lanes are staggered by 0.5 um.
+Fix: the vias of neighbouring lanes were staggered by 0.5 um. Now that the lanes
+are Metal3 from end to end, the closest Via3 cuts of two lanes are 0.56 um apart.

@@ -115,9 +115,10 @@ rect m6 [expr {$middle - 2.0}] $sheet_top [expr {$middle + 2.0}] $height
 pin top m6 [expr {$middle - 2.0}] [expr {$height - 1.0}] [expr {$middle + 2.0}] $height
 
 # BOTTOM-PLATE LANES
-# Each core column carries one Metal4 lane for every group in it, under the
-# plates, down to the bottom row. From there the lane goes on in Metal3 under a
-# vss shield, so that it never meets the dummies' Metal5 on the top net.
+# Each core column carries one Metal3 lane for every group in it, under the
+# plates, and each unit drops onto its lane through a Metal4 pad. Below the core
+# the lanes pass under a vss shield, so that they never meet the dummies' Metal5
+# on the top net.
 proc bus_y {group} {
     global bus_top bus_pitch
     return [expr {$bus_top - $group * $bus_pitch}]
@@ -135,20 +136,18 @@ for {set column 0} {$column < 32} {incr column} {
     set x [expr {$x0 + ($column + 1) * $pitch}]
     set first [expr {[llength $groups] == 1 ? 2 : 0}]
     foreach g $groups {
-        # neighbouring vias stagger by 0.5 um, or Magic's GDS input merges them
         set t [expr {$x + [lindex $tracks $first]}]
-        set turn [expr {$y0 + $pitch + 0.45 + 0.5 * ($first % 2)}]
         incr first
         set b [bus_y $g]
         set u [expr {$y0 + ($highest($g) + 1) * $pitch + $pitch / 2.0}]
-        rect m4 [expr {$t - $lane / 2}] [expr {$turn - 0.25}] [expr {$t + $lane / 2}] [expr {$u + 0.15}]
-        rect m3 [expr {$t - $lane / 2}] [expr {$b - 0.15}] [expr {$t + $lane / 2}] [expr {$turn + 0.15}]
-        rect via3 [expr {$t - 0.1}] [expr {$turn - 0.1}] [expr {$t + 0.1}] [expr {$turn + 0.1}]
+        rect m3 [expr {$t - $lane / 2}] [expr {$b - 0.15}] [expr {$t + $lane / 2}] [expr {$u - 0.05}]
         rect via2 [expr {$t - 0.1}] [expr {$b - 0.1}] [expr {$t + 0.1}] [expr {$b + 0.1}]
         for {set row 0} {$row < 32} {incr row} {
             if {[group_of $row $column] != $g} continue
             set v [expr {$y0 + ($row + 1) * $pitch + $pitch / 2.0}]
-            rect via4 [expr {$t - 0.1}] [expr {$v - 0.1}] [expr {$t + 0.1}] [expr {$v + 0.1}]
+            rect m4 [expr {$t - 0.1}] [expr {$v - 0.36}] [expr {$t + 0.1}] [expr {$v + 0.36}]
+            rect via3 [expr {$t - 0.1}] [expr {$v - 0.3}] [expr {$t + 0.1}] [expr {$v - 0.1}]
+            rect via4 [expr {$t - 0.1}] [expr {$v + 0.1}] [expr {$t + 0.1}] [expr {$v + 0.3}]
         }
     }
 }
