@@ -114,14 +114,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 460 540 0 0 {name=MCAS l=0.13u w=1.5u ng=1 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 480 510 0 0 {name=l56 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 440 540 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 540 0 0 {name=l57 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 480 570 0 0 {name=l58 sig_type=std_logic lab=clamp}
 C {lab_pin.sym} 480 540 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {cascode, wide so that clamp stays near VDD - Vt under the weak clamp while vg is still boosted} 520 500 0 0 0.2 0.2 {}
+T {upper cascode, gate on boot_top so that clamp rides a threshold below vg while tracking; a gate at VDD left VIN + Vt across it, 1.44 V at ss_cold} 520 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 540 0 0 {name=MCLP l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 740 510 0 0 {name=l60 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 740 510 0 0 {name=l60 sig_type=std_logic lab=clamp2}
 C {lab_pin.sym} 700 540 0 0 {name=l61 sig_type=std_logic lab=enb1}
 C {lab_pin.sym} 740 570 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 540 0 0 {name=l63 sig_type=std_logic lab=vss}
@@ -165,7 +165,7 @@ T {keeps pass_gate on boot_bot until vg falls within Vt of it, so the pass devic
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 760 0 0 {name=MCLP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 740 730 0 0 {name=l112 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 740 730 0 0 {name=l112 sig_type=std_logic lab=clamp2}
 C {lab_pin.sym} 700 760 0 0 {name=l113 sig_type=std_logic lab=enb3}
 C {lab_pin.sym} 740 790 0 0 {name=l114 sig_type=std_logic lab=clamp_mid}
 C {lab_pin.sym} 740 760 0 0 {name=l115 sig_type=std_logic lab=vss}
@@ -178,3 +178,11 @@ C {lab_pin.sym} 960 760 0 0 {name=l117 sig_type=std_logic lab=enb1}
 C {lab_pin.sym} 1000 790 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 760 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {lets the strong clamp go as soon as en rises} 1040 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 760 0 0 {name=MCAS2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 1520 730 0 0 {name=l120 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 1480 760 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 790 0 0 {name=l122 sig_type=std_logic lab=clamp2}
+C {lab_pin.sym} 1520 760 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {lower cascode at VDD: clamp2 stays below VDD - Vt for the clamps, and the two cascodes split VIN + VDD} 1560 720 0 0 0.2 0.2 {}
