@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from alpsar.search import WEIGHTS
+from benches import sampling
+
+LSB = sampling.LSB
+VDD = 1.2
+STEP = sampling.STEP
+
+
+# PATTERNS
+
+@pytest.mark.parametrize("threshold", [-511, -300, -1, 0, 1, 32, 255, 256, 511])
+def test_pattern_sets_its_threshold(threshold):
+    p, n = sampling.pattern(threshold)
+    weights = [w for w in WEIGHTS for _ in (0, 1)]
+    # a half at VREFT adds w/2 on the p side and takes w/2 on the n side
+    assert sum(w * (2 * h - 1) / 2 for w, h in zip(weights, p[:18])) == threshold
+    assert sum(w * (2 * h - 1) / 2 for w, h in zip(weights, n[:18])) == -threshold
+    assert p[18:] == [1, 0] and n[18:] == [0, 1]
+
+
+def test_every_threshold_has_a_pattern():
+    for threshold in range(-511, 512):
+        sampling.pattern(threshold)
+
+
+@pytest.mark.parametrize("threshold", [512, -512, 3.5])
+def test_threshold_outside_the_array_fails(threshold):
+    with pytest.raises(ValueError):
+        sampling.pattern(threshold)
+
+
+def test_mid_scale_is_capacitor_32_up():
+    p, _ = sampling.pattern(32)
+    assert p[:18] == [1, 0, 1, 0, 1, 0, 1, 1] + [1, 0] * 5
+
+
+def test_thresholds_follow_the_source_within_the_range():
+    centres = sampling.thresholds()
+    assert centres.size == sampling.COUNT
+    assert np.all(np.abs(centres - sampling.source(sampling.edge_times())) <= 5)
+    assert np.max(np.abs(centres)) <= 511 - STEP // 2
+
+
+def test_plan_is_coherent():
+    assert sampling.FREQUENCY * sampling.COUNT * sampling.TSAMPLE == pytest.approx(sampling.CYCLES)
+    assert 550e3 < sampling.FREQUENCY < 650e3
+
+
+# RECORD
+
+def record(samples, gain=0.9, settle=0.0, swap=False):
+    """Columns as the deck writes them: trk_top, and topn - topp that reads the samples."""
+    time = np.arange(0, sampling.TSTOP, 0.1e-9)
+    starts = sampling.edge_times()
+    centres = sampling.thresholds()
+    sample = np.zeros_like(time)
+    difference = np.zeros_like(time)
+    for start, x, centre in zip(starts, samples, centres):
+        sample[(time >= start - 3 * sampling.TSLOT) & (time < start)] = VDD
+        for offset, level in ((1.0, centre - STEP / 2), (1.5, centre + STEP / 2)):
+            window = (time >= start + offset * sampling.TSLOT) & (time < start + (offset + 0.5) * sampling.TSLOT)
+            ramp = 1 + settle * np.exp(-(time[window] - start - offset * sampling.TSLOT) / 5e-9)
+            difference[window] = gain * LSB * (x - level) * ramp
+    columns = {"time": time, "sample": sample, "topn": difference / 2 + 0.55, "topp": -difference / 2 + 0.55}
+    if swap:
+        columns["topn"], columns["topp"] = columns["topp"], columns["topn"]
+    return columns
+
+
+def test_samples_and_attenuation_are_recovered():
+    x = sampling.source(sampling.edge_times()) + np.linspace(-1.5, 2.5, sampling.COUNT)
+    columns = record(x, gain=0.88)
+    starts = sampling.sample_edges(columns, VDD)
+    samples, gain = sampling.read_samples(columns, starts, sampling.thresholds())
+    assert gain == pytest.approx(0.88, rel=1e-4)
+    assert samples == pytest.approx(x, abs=0.01)
+
+
+def test_distortion_is_recovered_from_the_reads():
+    phase = 2 * np.pi * sampling.FREQUENCY * sampling.edge_times() + np.radians(sampling.PHASE)
+    x = 512 * np.sin(phase) + 512 * 10 ** (-60 / 20) * np.sin(3 * phase)
+    columns = record(x)
+    samples, _ = sampling.read_samples(columns, sampling.sample_edges(columns, VDD), sampling.thresholds())
+    figures = sampling.dynamic_figures(samples, sampling.CYCLES / sampling.COUNT)
+    assert figures["thd_db"] == pytest.approx(-60, abs=0.1)
+
+
+def test_swapped_top_plates_fail():
+    columns = record(sampling.source(sampling.edge_times()), swap=True)
+    with pytest.raises(ValueError, match="attenuation"):
+        sampling.read_samples(columns, sampling.sample_edges(columns, VDD), sampling.thresholds())
+
+
+def test_unsettled_read_fails():
+    columns = record(sampling.source(sampling.edge_times()), settle=1.0)
+    with pytest.raises(ValueError, match="moves"):
+        sampling.read_samples(columns, sampling.sample_edges(columns, VDD), sampling.thresholds())
+
+
+def test_sample_far_from_its_code_fails():
+    x = sampling.source(sampling.edge_times())
+    x[4] += 40
+    columns = record(x)
+    with pytest.raises(ValueError, match="from its code"):
+        sampling.read_samples(columns, sampling.sample_edges(columns, VDD), sampling.thresholds())
+
+
+def test_missing_sample_edge_fails():
+    columns = record(sampling.source(sampling.edge_times()))
+    cut = columns["time"] < sampling.edge_times()[-1] - 10e-9
+    columns = {name: values[cut] for name, values in columns.items()}
+    with pytest.raises(ValueError, match="edges"):
+        sampling.sample_edges(columns, VDD)
+
+
+def test_truncated_record_fails():
+    columns = record(sampling.source(sampling.edge_times()))
+    cut = columns["time"] < sampling.edge_times()[-1] + 60e-9
+    columns = {name: values[cut] for name, values in columns.items()}
+    with pytest.raises(ValueError, match="ends"):
+        sampling.read_samples(columns, sampling.sample_edges(columns, VDD), sampling.thresholds())
+
+
+# OVERDRIVE AND SWITCH DELAY
+
+def test_overdrive_at_each_edge():
+    time = np.arange(0, sampling.TSTOP, 0.1e-9)
+    vinp = 0.55 + 0.4 * np.sin(2 * np.pi * sampling.FREQUENCY * time)
+    columns = {"time": time, "vinp": vinp, "gate": vinp + 1.0 - 0.1 * vinp}
+    drive = sampling.overdrive(columns, sampling.edge_times())
+    assert drive == pytest.approx(1.0 - 0.1 * np.interp(sampling.edge_times(), time, vinp), abs=1e-6)
+
+
+def switch_record(delay):
+    time = np.arange(0, sampling.TSTOP, 0.1e-9)
+    gate = np.full_like(time, 1.6)
+    for start in sampling.edge_times():
+        gate[(time > start + delay) & (time < start + 2 * sampling.TSLOT)] = 0.0
+    return {"time": time, "vcm": np.full_like(time, 0.55), "top_gate": gate}
+
+
+def test_switch_delay():
+    delays = sampling.switch_delays(switch_record(1.5e-9), sampling.edge_times())
+    assert delays == pytest.approx(1.5e-9, abs=0.1e-9)
+
+
+def test_switch_that_stays_on_fails():
+    with pytest.raises(ValueError, match="stays on"):
+        sampling.switch_delays(switch_record(40e-9), sampling.edge_times())
