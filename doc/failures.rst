@@ -73,6 +73,58 @@ Mgpc protects Mgp while the pass gate rises. The boost capacitor went from 16 to
 input bootstrap with the source at 0.95 V, above that corner's VDD + 0.1 V; no
 sizing helps, because the cascode source cannot rise above VDD less a threshold.
 
+Bootstrap cascode over the stress limit at ss_cold
+--------------------------------------------------
+
+stress at ss_cold gave 1.442 V from drain to source on Mcas of both input
+bootstraps, against that corner's 1.18 V, while switch_stress ran at ff_hot alone.
+
+Cause: the gate of Mcas sat at VDD, so its source could not rise above VDD less a
+threshold, and with the gate boosted to VIN + VDD it held VIN + Vt from drain to
+source for the whole tracking time. With VIN at 0.95 V and the body effect at
+-40 C, that is 1.44 V, and no width changes it.
+
+Fix: the clamp path has two cascodes. The gate of Mcas is on boot_top, so while
+tracking its source rides a threshold below vg, and Mcas2, with its gate at VDD,
+takes the rest; both clamps hang below Mcas2. While the switch is off, boot_top is
+at VDD and Mcas works as before. The stress bench (schematic, signoff sim at each
+corner) then gave Mcas at most 1.142 V at ss_cold, 1.271 V at tt and 1.400 V at
+ff_hot, and the bootstraps' margin at ff_hot went from +7.9 to +20.1 mV.
+
+Driver NOR node below ground at ss_cold
+---------------------------------------
+
+The same stress run at ss_cold, with the bootstraps within their limit, still
+gave a margin of -19 mV: MPO1 of the drivers of weight 16 and below saw 1.199 V
+from drain to source when drv_en rose at slot 4, and 1.201 V with the earlier
+bootstrap, so the bootstrap has no part in it.
+
+Cause: enb falls in about 0.1 ns and couples ngate to -0.16 V through MPO1 and
+MNO1 while nor_mid is still at 1.03 V.
+
+No fix is in the design yet, and switch_stress at ss_cold stands in the pending
+list. A slower enable inverter or the enable device next to the rail in each stack
+would take the coupling off the output node.
+
+Sampling distortion read at mid-scale
+-------------------------------------
+
+The first sampling bench read the top plates once the drivers had set mid-scale,
+as for the first decision, and gave -63.5 dBc of THD at tt, nearly all of it
+third harmonic. The 256 plate at the sampling instant showed -87 dBc of third
+harmonic on its own side.
+
+Cause: at mid-scale a full-scale sample leaves up to 0.37 V on each top plate, so
+the preamp's input pair (16 um by 0.3 um) is fully steered, and its gate charge is
+nonlinear in the top-plate difference. With the preamp left out, the same read gave
+-100.6 dBc. The converter takes each bit from the sign of that difference, and its
+last decisions fall near balance, where the gate charge is the same for every
+input, so conversions do not see this distortion.
+
+Fix: the sampling bench reads each sample near balance, with the pattern of its own
+code less and more 4 LSB in the two halves of slot 4, and takes the attenuation from
+the difference of the two reads. At tt it gave -102.8 dBc.
+
 Comparator decisions that followed the previous one
 ---------------------------------------------------
 
