@@ -103,8 +103,10 @@ Cause: enb falls in about 0.1 ns and couples ngate to -0.16 V through MPO1 and
 MNO1 while nor_mid is still at 1.03 V.
 
 No fix is in the design yet, and switch_stress at ss_cold stands in the pending
-list. A slower enable inverter or the enable device next to the rail in each stack
-would take the coupling off the output node.
+list. A trial run with the enable inverter at twice its channel length made it
+worse (1.215 V, now on the inverter itself, whose output the 0.1 ns edge of en
+kicks above VDD). drv_en reaches all 40 drivers from the control's bridge in 0.1 ns,
+so that edge, or the order of the devices in each stack, is the next thing to try.
 
 Sampling distortion read at mid-scale
 -------------------------------------
@@ -123,7 +125,8 @@ input, so conversions do not see this distortion.
 
 Fix: the sampling bench reads each sample near balance, with the pattern of its own
 code less and more 4 LSB in the two halves of slot 4, and takes the attenuation from
-the difference of the two reads. At tt it gave -102.8 dBc.
+the difference of the two reads. It gave -102.8 dBc at tt, -88.7 dBc at ss_cold
+(-88.6 dBc at a relative tolerance of 1e-5) and -108.1 dBc at ff_hot.
 
 Comparator decisions that followed the previous one
 ---------------------------------------------------
