@@ -103,10 +103,11 @@ Cause: enb falls in about 0.1 ns and couples ngate to -0.16 V through MPO1 and
 MNO1 while nor_mid is still at 1.03 V.
 
 No fix is in the design yet, and switch_stress at ss_cold stands in the pending
-list. A trial run with the enable inverter at twice its channel length made it
-worse (1.215 V, now on the inverter itself, whose output the 0.1 ns edge of en
-kicks above VDD). drv_en reaches all 40 drivers from the control's bridge in 0.1 ns,
-so that edge, or the order of the devices in each stack, is the next thing to try.
+list. Two trial runs at ss_cold made it worse: the enable inverter at twice its
+channel length gave 1.215 V (on the inverter itself, whose output the 0.1 ns edge
+of en kicks above VDD), and the enable PMOS of the NOR moved next to VDD gave
+1.336 V on the other PMOS. drv_en reaches all 40 drivers from the control's bridge
+in 0.1 ns, so that edge is the next thing to look at.
 
 Sampling distortion read at mid-scale
 -------------------------------------
