@@ -107,7 +107,10 @@ list. Two trial runs at ss_cold made it worse: the enable inverter at twice its
 channel length gave 1.215 V (on the inverter itself, whose output the 0.1 ns edge
 of en kicks above VDD), and the enable PMOS of the NOR moved next to VDD gave
 1.336 V on the other PMOS. drv_en reaches all 40 drivers from the control's bridge
-in 0.1 ns, so that edge is the next thing to look at.
+in 0.1 ns, and a third trial with the bridge's edges at 0.3 ns gave a margin of
++7.0 mV at ss_cold (MPO1 at 1.173 V, the bootstraps at 1.154 V). The fix
+therefore belongs to the edge rate of the control's outputs into the drivers, in
+the bridge model and in the cells that will drive those nets.
 
 Sampling distortion read at mid-scale
 -------------------------------------
