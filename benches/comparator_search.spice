@@ -1,0 +1,32 @@
+* OFFSET SEARCH
+* Bisection over 200 mV in 24 uV steps, so that a gross mismatch is measured, not clipped.
+* Each step starts from the operating point, with the latch in reset and the preamp settled on
+* its input, so the clock fires 5 ns in and the step ends 10 ns after the edge.
+alter @vclk[pulse] = [ 0 $vsup 5n 0.5n 0.5n 24.5n 50n ]
+let lo = -span / 2
+let hi = span / 2
+let undecided = 0
+let k = 0
+while k < steps
+  let mid = (lo + hi) / 2
+  alter vip dc = vcm + mid / 2
+  alter vin dc = vcm - mid / 2
+  tran 0.1n 15n
+  let qend = v(q)[length(v(q)) - 1]
+  let qbend = v(qb)[length(v(q)) - 1]
+  set qend = $&qend
+  set qbend = $&qbend
+  destroy all
+  setplot const
+  if abs($qend - $qbend) < 0.8 * $vsup
+    let undecided = undecided + 1
+  end
+  if $qend > $vhalf
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let k = k + 1
+end
+let offset = (lo + hi) / 2
+alter @vclk[pulse] = [ 0 $vsup 25n 0.5n 0.5n 24.5n 50n ]
