@@ -12,7 +12,9 @@ ibias_src vdd ibias dc 5u
 ribias vdd ibias 10meg
 
 * CLOCK AND CONTROL PINS
-vclk_src clk_src 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* duty is the high share of the clock, the half in which the array and the preamp settle
+.param duty=0.5
+vclk_src clk_src 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {duty*tclk-0.5n} {tclk})
 rclk clk_src clk 50
 vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+0.5n} {vdd})
 rrst rst_src rst_n 50
