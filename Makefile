@@ -10,7 +10,11 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl synth test check demo clean
+CORES ?= $(shell nproc)
+CROSSINGS ?= alpsar:comparator_char alpsar:stress alpsar:dc
+CROSSING_JOBS ?= 3
+
+.PHONY: all netlists rtl synth test check crossings mismatch-corners duty-40 demo clean
 
 all: netlists rtl synth
 
@@ -46,13 +50,31 @@ build/synth/sar_ctrl.spice: $(RTL) synth/sar_ctrl.ys synth/verilog_to_spice.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, each with every core, so that the small ones fill the
+# gaps of the large one. Each log is printed once its run has ended.
 check: test
-	@status=0; \
+	@mkdir -p build/check; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(CORES) > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  cat build/check/$${entry#*:}.log; \
+	done; \
+	$(PYTHON) .ci/run_times.py build/signoff || status=1; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# RUNS OUTSIDE CI
+crossings: all
+	$(PYTHON) doc/crossings.py crossings -j $(CROSSING_JOBS) $(CROSSINGS)
+
+mismatch-corners: all
+	$(PYTHON) doc/crossings.py mismatch -j $(CROSSING_JOBS)
+
+duty-40: all
+	$(PYTHON) doc/crossings.py duty
 
 demo: all
 	signoff sim signoff/alpsar.toml transfer --corner tt
