@@ -1,4 +1,4 @@
-comparator without mismatch: offset, gain, noise, current and resolving time in both modes
+comparator without mismatch: offset, gain, noise and resolving time in both modes
 .options method=gear reltol=1e-4
 .include comparator_circuit.spice
 
@@ -56,7 +56,7 @@ while mode < 2
     let vres = offset + 1m / gain
     alter vip dc = vcm + vres / 2
     alter vin dc = vcm - vres / 2
-    tran 0.02n 55n
+    tran 0.02n 15n
     meas tran tclk when v(clk)=$vhalf rise=1
     meas tran tq when v(q)=$vhalf rise=1
     let tres = tq - tclk
@@ -66,31 +66,6 @@ while mode < 2
     let resolve_ns = 1e9 * $tres
   end
 
-  * SUPPLY CURRENT
-  alter vip dc = vcm + 2.5m
-  alter vin dc = vcm - 2.5m
-  if mode = 0
-    tran 0.1n 250n
-    meas tran ipre avg i(vddp) from=50n to=250n
-    meas tran ilatch avg i(vddl) from=50n to=250n
-  else
-    * Averaged over the second slot, since the first decision can flip q from its initial
-    * state and charge the logic load once.
-    alter @vclk[pulse] = [ 0 $vsup 375n 0.5n 0.5n 24.5n 400n ]
-    tran 0.2n 850n
-    meas tran ipre avg i(vddp) from=450n to=850n
-    meas tran ilatch avg i(vddl) from=450n to=850n
-    alter @vclk[pulse] = [ 0 $vsup 25n 0.5n 0.5n 24.5n 50n ]
-  end
-  let ipre = -ipre
-  let ilatch = -ilatch
-  set ipre = $&ipre
-  set ilatch = $&ilatch
-  destroy all
-  setplot const
-  let pre_ua = 1e6 * $ipre
-  let latch_ua = 1e6 * $ilatch
-  let comp_ua = pre_ua + latch_ua
   let tail_ua = 1e6 * $itail
   let tail_mv = 1e3 * $vtail
   let outcm_mv = 1e3 * $vout
@@ -103,9 +78,6 @@ while mode < 2
     echo tail_fast_ua = $&tail_ua
     echo tail_fast_mv = $&tail_mv
     echo outcm_fast_mv = $&outcm_mv
-    echo pre_fast_ua = $&pre_ua
-    echo latch_fast_ua = $&latch_ua
-    echo comp_fast_ua = $&comp_ua
     echo resolve_ns = $&resolve_ns
     echo offset_fast_mv = $&offset_mv
     echo undecided_fast = $&undecided
@@ -115,13 +87,11 @@ while mode < 2
     echo tail_slow_ua = $&tail_ua
     echo tail_slow_mv = $&tail_mv
     echo outcm_slow_mv = $&outcm_mv
-    echo pre_slow_ua = $&pre_ua
-    echo latch_slow_ua = $&latch_ua
-    echo comp_slow_ua = $&comp_ua
     echo offset_slow_mv = $&offset_mv
     echo undecided_slow = $&undecided
   end
   echo gain = $&gain
+  echo noise_uv = $&noise_uv
   echo offset_mv = $&offset_mv
 
   let mode = mode + 1

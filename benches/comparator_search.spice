@@ -1,7 +1,8 @@
 * OFFSET SEARCH
 * Bisection over 200 mV in 24 uV steps, so that a gross mismatch is measured, not clipped.
 * Each step starts from the operating point, with the latch in reset and the preamp settled on
-* its input, so the clock fires 5 ns in and the step ends 10 ns after the edge.
+* its input, so the clock fires 5 ns in and the step ends 10 ns after the edge. The clock is
+* left so for the runs that follow.
 alter @vclk[pulse] = [ 0 $vsup 5n 0.5n 0.5n 24.5n 50n ]
 let lo = -span / 2
 let hi = span / 2
@@ -29,4 +30,3 @@ while k < steps
   let k = k + 1
 end
 let offset = (lo + hi) / 2
-alter @vclk[pulse] = [ 0 $vsup 25n 0.5n 0.5n 24.5n 50n ]

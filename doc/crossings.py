@@ -43,7 +43,7 @@ BENCHES = ["alpsar:comparator_char", "alpsar:sampling", "alpsar:stress", "cdac:a
 
 # Figures shown beside those that the bench's rows read
 SHOWN = {
-    "comparator_char": ["offset_mv", "gain", "resolve_ns", "noise_fast_uv", "tail_fast_mv"],
+    "comparator_char": ["tail_fast_mv", "tail_slow_ua"],
     "stress": ["oxide_margin_v"],
     "dc": ["endpoint_err_lsb", "ideal_err_lsb"],
 }
