@@ -312,7 +312,7 @@ def main(argv=None):
     parser.add_argument("what", choices=["crossings", "mismatch", "duty", "doc"])
     parser.add_argument("benches", nargs="*", help="CONFIG:BENCH, for crossings")
     parser.add_argument("-j", "--jobs", type=int, default=3)
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
     record = load_record()
 
     if args.what == "crossings":
