@@ -313,8 +313,6 @@ def main(argv=None):
     parser.add_argument("benches", nargs="*", help="CONFIG:BENCH, for crossings")
     parser.add_argument("-j", "--jobs", type=int, default=3)
     args = parser.parse_intermixed_args(argv)
-    record = load_record()
-
     if args.what == "crossings":
         unknown = [spec for spec in args.benches if spec not in BENCHES]
         if unknown or not args.benches:
@@ -325,14 +323,24 @@ def main(argv=None):
                   {"config": crossing_config(spec.split(":")[0]), "bench": spec.split(":")[1],
                    "corner": crossing.corner, "at": crossing.at})
                  for spec in chosen for crossing in CROSSINGS]
-        record.setdefault("crossings", {}).update(run_all(tasks, args.jobs))
+        found = {"crossings": run_all(tasks, args.jobs)}
     elif args.what == "mismatch":
-        for corner in MISMATCH_CORNERS:
-            record.setdefault("mismatch", {})[corner] = simulate(
-                f"mismatch@{corner}", "signoff/alpsar.toml", "comparator", corner, samples=30, jobs=args.jobs)
+        found = {"mismatch": {corner: simulate(f"mismatch@{corner}", "signoff/alpsar.toml", "comparator", corner,
+                                               samples=30, jobs=args.jobs)
+                              for corner in MISMATCH_CORNERS}}
     elif args.what == "duty":
-        record["duty"] = simulate("dc@duty", "signoff/alpsar.toml", "dc", "ss_cold", at=f"duty={DUTY}")
-    if args.what != "doc":
+        found = {"duty": simulate("dc@duty", "signoff/alpsar.toml", "dc", "ss_cold", at=f"duty={DUTY}")}
+    else:
+        found = {}
+
+    # Read again, since another of these runs may have ended meanwhile
+    record = load_record()
+    for section, runs in found.items():
+        if section == "duty":
+            record[section] = runs
+        else:
+            record.setdefault(section, {}).update(runs)
+    if found:
         save_record(record)
     write_doc(record)
 
