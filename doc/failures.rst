@@ -132,3 +132,35 @@ preamp's two cascode-bias branches each mirroring the whole of IBIAS, so bias co
 15 uA where the plan has 10, and 12 flops plus both clock gates seeing every clock
 edge in slow mode. The slow total of 35.8 uA meets its 40 uA stretch row but is over
 the plan's 28 uA.
+
+Supply-current benches at a relative tolerance of 1e-3
+------------------------------------------------------
+
+The converter decks run at a relative tolerance of 1e-3, which halves their time.
+The same setting on the supply-current benches stopped both with "timestep too
+small": current at 426 ns on vreft, and the control run of current_slow at 326 ns
+on clk. Both decks hold the synthesized control as kit cells at transistor level.
+
+Fix: current and the two control runs of current_slow keep 1e-4. The analog run of
+current_slow, whose control is in d_cosim, runs at 1e-3, which took it from 236 s
+to 117 s with every charge within 0.06 % of its value at 1e-4. The three runs of
+current_slow now run side by side, so the bench lasts as long as its control run
+over a fast conversion.
+
+Preamp gain in slow mode at ff_hot
+----------------------------------
+
+comparator_char gave a preamp gain of 5.26 in slow mode at ff_hot, against the
+plan's 8, while fast mode gave 8.94 and both modes stayed above 10 at tt and
+ss_cold. The slow tail read 9.59 uA instead of 5 uA, and the output common mode
+fell to 0.459 V.
+
+Cause: at ff_hot the tail unit carries 5 uA with only 108 mV from gate to source,
+so the seven fast tail units, parked with their gates at ground in slow mode, are
+barely a decade below conduction and leak 0.49 uA each (3.4 uA in all). The tail
+unit itself gives 6.16 uA, because its drain sits at 0.36 V against the 0.11 V of
+the diode. The loads then drop 0.86 V and the pair loses its headroom.
+
+Fix: none in the design yet. The preamp_gain row stands in the pending list with
+this value. A switch in series with the parked units' drains, or a source that is
+lifted above ground in slow mode, would cut the leakage.
