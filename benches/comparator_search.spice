@@ -2,7 +2,7 @@
 * Bisection over 200 mV in 24 uV steps, so that a gross mismatch is measured, not clipped.
 * Each step starts from the operating point, with the latch in reset and the preamp settled on
 * its input, so the clock fires 5 ns in and the step ends 10 ns after the edge. The clock is
-* left so for the runs that follow.
+* left so for the runs that follow. A step cap of 0.5 ns gave the same offsets as 0.1 ns.
 alter @vclk[pulse] = [ 0 $vsup 5n 0.5n 0.5n 24.5n 50n ]
 let lo = -span / 2
 let hi = span / 2
@@ -12,7 +12,7 @@ while k < steps
   let mid = (lo + hi) / 2
   alter vip dc = vcm + mid / 2
   alter vin dc = vcm - mid / 2
-  tran 0.1n 15n
+  tran 0.5n 15n
   let qend = v(q)[length(v(q)) - 1]
   let qbend = v(qb)[length(v(q)) - 1]
   set qend = $&qend
