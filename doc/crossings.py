@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -250,7 +251,7 @@ def crossing_section(record):
         body = []
         for crossing in CROSSINGS:
             run = runs.get(f"{bench}@{crossing.name}")
-            where = f"{crossing.name} ({crossing.words})"
+            where = f"{crossing.words} (corner {crossing.corner}" + f", {crossing.at})" * bool(crossing.at) + ")" * (not crossing.at)
             if run is None:
                 body.append([where, "not run", *(["not run"] * len(names)), "not run", ""])
                 continue
@@ -282,9 +283,10 @@ def mismatch_section(record):
 
 def duty_section(record):
     lines = ["Clock duty", "----------", "",
-             f"dc ran at ss_cold with a clock {DUTY:.0%} high, the shortest half in which the array and the "
-             "preamp settle at the edge of the clock's 40 to 60 % range, in the configuration "
-             "signoff/alpsar.toml (--at duty=0.4). CI runs dc at 50 %.", ""]
+             f"dc ran at ss_cold with the clock high for {DUTY * 100:.0f} % of its period, the low end of the "
+             f"clock's 40 to 60 % range, which leaves the array and the preamp {DUTY * 50:.0f} ns to settle "
+             f"before the comparator fires. The run used the configuration signoff/alpsar.toml with "
+             f"--at duty={DUTY}. CI runs dc at 50 %.", ""]
     run = record.get("duty")
     if run is None:
         return lines + ["Not run.", ""]
@@ -303,7 +305,8 @@ def write_doc(record):
              "schematic, or on the extracted array where the Source column says so. Failures are shown as they "
              "came. CPU s is the CPU time of the whole signoff sim run.", ""]
     lines += crossing_section(record) + mismatch_section(record) + duty_section(record)
-    DOC.write_text("\n".join(lines).rstrip() + "\n")
+    wrapped = [textwrap.fill(line, 100) if len(line) > 100 and not line.startswith(" ") else line for line in lines]
+    DOC.write_text("\n".join(wrapped).rstrip() + "\n")
 
 
 # COMMANDS
