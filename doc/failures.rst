@@ -139,7 +139,8 @@ Supply-current benches at a relative tolerance of 1e-3
 The converter decks run at a relative tolerance of 1e-3, which halves their time.
 The same setting on the supply-current benches stopped both with "timestep too
 small": current at 426 ns on vreft, and the control run of current_slow at 326 ns
-on clk. Both decks hold the synthesized control as kit cells at transistor level.
+on clk. At 5e-4, current stopped in the same way at 226 ns. Both decks hold the
+synthesized control as kit cells at transistor level.
 
 Fix: current and the two control runs of current_slow keep 1e-4. The analog run of
 current_slow, whose control is in d_cosim, runs at 1e-3, which took it from 236 s
