@@ -34,7 +34,10 @@ vslow_src slow_src 0 0
 * A relative tolerance of 1e-3 halves the run time. At tt the twelve transfer codes
 * came out the same as with 1e-4, and stayed ideal.
 .options reltol=1e-3
-.tran 0.5n {t0+8.5*tconv}
+
+* The eighth code is loaded at the start of a ninth conversion, so the run ends two clocks
+* later, once valid has fallen.
+.tran 0.5n {t0+8*tconv+2*tclk}
 
 .include $ROOT/benches/record.spice
 .end
