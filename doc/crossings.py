@@ -45,7 +45,7 @@ BENCHES = ["alpsar:comparator_char", "alpsar:sampling", "alpsar:stress", "cdac:a
 # Figures shown beside those that the bench's rows read
 SHOWN = {
     "comparator_char": ["tail_fast_mv", "tail_slow_ua"],
-    "stress": ["oxide_margin_v"],
+    "stress": ["oxide_margin_v", "stress_boot_v", "stress_switch_v", "stress_driver_v"],
     "dc": ["endpoint_err_lsb", "ideal_err_lsb"],
 }
 
@@ -231,8 +231,22 @@ def source_words(run):
 def row_words(run):
     if run["failed"]:
         return "run failed: " + "; ".join(run["failed"])
-    words = [f"{row['name']} {row['status']}" for row in run["rows"]]
-    return ", ".join(words) if words else "no row"
+    groups = {}
+    for row in run["rows"]:
+        status = row["status"].removesuffix(" on the schematic").removesuffix(" on the extracted netlists")
+        groups.setdefault(status, []).append(row["name"])
+    return "; ".join(f"{status}: {', '.join(names)}" for status, names in sorted(groups.items())) or "no row"
+
+
+def misses(record):
+    """(bench, crossing, row) of every row that a crossing run missed, or the run if it failed."""
+    found = []
+    for key, run in sorted(record.get("crossings", {}).items()):
+        bench, crossing = key.split("@")
+        if run["failed"]:
+            found.append((bench, crossing, "the run"))
+        found += [(bench, crossing, row["name"]) for row in run["rows"] if row["status"].startswith("missed")]
+    return found
 
 
 def crossing_section(record):
@@ -241,7 +255,13 @@ def crossing_section(record):
              "the configuration crossings/alpsar.toml (crossings/cdac.toml for the array), which includes the "
              "project's configuration of the same name and adds the corners ss_cold_bcs and ff_hot_wcs. The "
              "other crossings are tt's extremes ss_cold and ff_hot with vdd or temp changed by --at. A bench "
-             "that has no recorded run is shown as not run.", ""]
+             "that has no recorded run is shown as not run. Where a bench prints a figure in both modes, the "
+             "fast-mode value comes first. A row that has no figure yet (model_agreement) is not measured.", ""]
+    missed = misses(record)
+    if missed:
+        lines += ["Rows missed or runs failed at the crossings:", ""]
+        words = {crossing.name: crossing.words for crossing in CROSSINGS}
+        lines += [f"- {row} ({bench}) at {words.get(crossing, crossing)}" for bench, crossing, row in missed] + [""]
     runs = record.get("crossings", {})
     for spec in BENCHES:
         config_name, bench = spec.split(":")
@@ -271,14 +291,19 @@ def mismatch_section(record):
     for corner in MISMATCH_CORNERS:
         run = record.get("mismatch", {}).get(corner)
         if run is None:
-            body.append([corner, "not run", "", "", ""])
+            body.append([corner, "not run", "", "", "", "", ""])
             continue
         if run["failed"]:
-            body.append([corner, "run failed: " + "; ".join(run["failed"]), "", row_words(run), run["cpu_s"]])
+            body.append([corner, "run failed: " + "; ".join(run["failed"]), "", "", "", row_words(run), run["cpu_s"]])
             continue
         value, point = worst_sample(run["points"], "offset_mv")
-        body.append([corner, f"{value:.3f} mV ({point})", len(run["points"]), row_words(run), run["cpu_s"]])
-    return lines + table(["Corner", "Worst offset", "Samples", "Rows", "CPU s"], body, [10, 25, 8, 40, 8])
+        ranges = []
+        for mode in ("fast", "slow"):
+            numbers = [number for figures in run["points"].values() for number in figures.get(f"offset_{mode}_mv", [])]
+            ranges.append(f"{min(numbers):.3f} to {max(numbers):.3f} mV" if numbers else "not printed")
+        body.append([corner, f"{value:.3f} mV ({point})", *ranges, len(run["points"]), row_words(run), run["cpu_s"]])
+    return lines + table(["Corner", "Worst offset", "Fast mode", "Slow mode", "Samples", "Rows", "CPU s"], body,
+                         [10, 20, 15, 15, 8, 20, 8])
 
 
 def duty_section(record):

@@ -61,3 +61,12 @@ def test_bench_without_a_run_is_shown_as_not_run(tmp_path, monkeypatch):
     for bench in ("comparator_char", "sampling", "stress", "array", "dc"):
         assert f"{bench} (crossings/" in text
     assert text.count("not run") >= 5 * len(crossings.CROSSINGS)
+
+
+def test_misses_list_missed_rows_and_failed_runs():
+    record = {"crossings": {
+        "dc@ff_low_hot": {"failed": [], "rows": [{"name": "dc_endpoint", "status": "met on the schematic", "text": ""}]},
+        "stress@ss_low_hot": {"failed": [], "rows": [{"name": "switch_stress", "status": "missed on the schematic", "text": ""}]},
+        "comparator_char@ff_hot_wcs": {"failed": ["ngspice: timestep too small"], "rows": []},
+    }}
+    assert crossings.misses(record) == [("comparator_char", "ff_hot_wcs", "the run"), ("stress", "ss_low_hot", "switch_stress")]
