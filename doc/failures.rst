@@ -162,6 +162,29 @@ barely a decade below conduction and leak 0.49 uA each (3.4 uA in all). The tail
 unit itself gives 6.16 uA, because its drain sits at 0.36 V against the 0.11 V of
 the diode. The loads then drop 0.86 V and the pair loses its headroom.
 
+At the crossings the same leakage does more harm. At ff, 1.08 V and 85 C the
+slow-mode gain is 0.08 and the fast-mode gain 7.87, and at ff, 1.32 V and 85 C with
+wcs passives it is 0.19 and 7.93 (comparator_char, crossings/alpsar.toml). The
+larger wcs loads and the lower supply leave the pair no headroom at all in slow
+mode.
+
 Fix: none in the design yet. The preamp_gain row stands in the pending list with
-this value. A switch in series with the parked units' drains, or a source that is
-lifted above ground in slow mode, would cut the leakage.
+the ff_hot value, and the crossings are listed there too. A switch in series with
+the parked units' drains, or a source that is lifted above ground in slow mode,
+would cut the leakage.
+
+Switch stress at 1.08 V
+-----------------------
+
+stress at the three crossings with a 1.08 V supply gave margins of -0.112 V (ff,
+85 C), -0.189 V (ss, 85 C) and -0.248 V (ss, -40 C, bcs passives) against a limit of
+1.18 V. The worst device is a bootstrap device each time (1.29, 1.37 and 1.43 V),
+and at ss, -40 C with bcs passives a driver device also reaches 1.20 V. The two
+crossings at 1.32 V keep +6 and +12 mV.
+
+Cause: the bootstrap's turn-off at low supply, as at ss_cold, where the cascode
+source cannot rise above VDD less a threshold. The driver reading is new.
+
+Fix: none in this design. The bootstrap's turn-off is being redesigned for
+switch_stress at every corner, and the crossings are listed in the pending list
+until stress is run there again.
