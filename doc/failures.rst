@@ -182,9 +182,10 @@ stress at the three crossings with a 1.08 V supply gave margins of -0.112 V (ff,
 and at ss, -40 C with bcs passives a driver device also reaches 1.20 V. The two
 crossings at 1.32 V keep +6 and +12 mV.
 
-Cause: the bootstrap's turn-off at low supply, as at ss_cold, where the cascode
-source cannot rise above VDD less a threshold. The driver reading is new.
+Cause: not traced device by device here. The bootstrap figures follow the
+turn-off stress already known at ss_cold (1.44 V on the cascode, whose source
+cannot rise above VDD less a threshold), which a 1.08 V supply brings at any
+temperature. The driver reading is new.
 
-Fix: none in this design. The bootstrap's turn-off is being redesigned for
-switch_stress at every corner, and the crossings are listed in the pending list
-until stress is run there again.
+Fix: none in the design yet. The crossings stand in the pending list until
+stress holds there.
