@@ -143,6 +143,11 @@ def seconds(value):
 # 1.2 pA a node, some nanoamperes in all.
 SHUNT = ".options rshunt=1e12"
 
+# A relative tolerance of 1e-3 halves the analog run, and its charges came out within 1 % of
+# those at 1e-4. The kit-cell control stops with "timestep too small" on a clock edge at 1e-3,
+# so the two logic runs keep 1e-4.
+TOLERANCE = ".options reltol=1e-3"
+
 
 def deck(title, includes, body, control):
     lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
@@ -173,7 +178,7 @@ def analog_deck(folder, kit):
     slot, start = SLOT_CLOCKS * TCLK, T0 + SLOTS * TCLK
     first, decision = start + SAMPLING_SLOTS * slot, start + (SAMPLING_SLOTS + 1) * slot
     stop = decision + slot
-    body = TIMING + INPUT + f"""vslow_src slow_src 0 pwl(0 0 {seconds(T0 + SLOTS * TCLK / 2)} 0 {seconds(T0 + SLOTS * TCLK / 2 + 0.5e-9)} {{vdd}})
+    body = TOLERANCE + "\n" + TIMING + INPUT + f"""vslow_src slow_src 0 pwl(0 0 {seconds(T0 + SLOTS * TCLK / 2)} 0 {seconds(T0 + SLOTS * TCLK / 2 + 0.5e-9)} {{vdd}})
 
 * LATCH START STATE
 .nodeset v(xdut.cmp)=0 v(xdut.xcore.cmpb)={{vdd}}
@@ -255,17 +260,31 @@ print clock_charge
 
 
 # RUNS
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exited with {done.returncode}, see {log}")
-    check_log(output, name)
-    return output
+def simulate(folder, decks):
+    """Run the decks side by side and return each one's log. A run that fails stops the others."""
+    started = {}
+    try:
+        for name, text in decks.items():
+            (folder / f"{name}.sp").write_text(text)
+            handle = open(folder / f"{name}.log", "w")
+            started[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                              stderr=subprocess.STDOUT), handle)
+        outputs = {}
+        for name, (process, handle) in started.items():
+            code = process.wait()
+            handle.close()
+            output = (folder / f"{name}.log").read_text(errors="replace")
+            if code != 0:
+                raise RuntimeError(f"{name}: ngspice exited with {code}, see {folder / name}.log")
+            check_log(output, name)
+            outputs[name] = output
+        return outputs
+    finally:
+        for process, handle in started.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            handle.close()
 
 
 def kit_include(folder):
@@ -285,18 +304,21 @@ def main():
     kit = kit_include(folder)
     slot, conversion = SLOT_CLOCKS * TCLK, SLOTS * TCLK
 
-    logic = read_figures(simulate(folder, "logic_conversion", conversion_deck(folder, kit)),
-                         ["conv_start", "conv_end", "conversion_charge"])
+    # The three runs share nothing, so they run at once and the bench takes as long as the longest.
+    logs = simulate(folder, {"logic_conversion": conversion_deck(folder, kit), "logic_idle": idle_deck(folder, kit),
+                             "analog": analog_deck(folder, kit)})
+
+    logic = read_figures(logs["logic_conversion"], ["conv_start", "conv_end", "conversion_charge"])
     check_edge("conv_start", logic["conv_start"], T0, TCLK)
     check_edge("conv_end", logic["conv_end"], T0 + conversion, TCLK)
 
-    idle = read_figures(simulate(folder, "logic_idle", idle_deck(folder, kit)), ["slot_edge", "next_edge", "clock_charge"])
+    idle = read_figures(logs["logic_idle"], ["slot_edge", "next_edge", "clock_charge"])
     check_edge("slot_edge", idle["slot_edge"], T0 + slot, TCLK)
     check_edge("next_edge", idle["next_edge"], T0 + 2 * slot, TCLK)
 
     names = ["track_start", "track_end", "first_fire", "second_fire",
              "sampling_charge", "first_charge", "decision_charge", "idle_charge"]
-    analog = read_figures(simulate(folder, "analog", analog_deck(folder, kit)), names)
+    analog = read_figures(logs["analog"], names)
     start = T0 + conversion
     check_edge("track_start", analog["track_start"], start, TCLK)
     check_edge("track_end", analog["track_end"], start + 3 * slot, TCLK)
