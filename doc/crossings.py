@@ -54,21 +54,8 @@ DUTY = 0.4
 
 
 # CONFIGURATION
-def config_rows(config):
-    """The [[spec]] rows of a configuration and the files it includes."""
-    path = ROOT / config
-    if not path.is_file():
-        return []
-    data = tomllib.loads(path.read_text())
-    included = data.get("include", [])
-    rows = []
-    for other in [included] if isinstance(included, str) else included:
-        rows += config_rows(other)
-    return rows + data.get("spec", [])
-
-
-def config_layouts(config):
-    """Cells of a configuration and its includes that have a drawn layout."""
+def config_entries(config, key):
+    """The entries of an array of tables ([[spec]], [[cell]]) in a configuration and the files it includes."""
     path = ROOT / config
     if not path.is_file():
         return []
@@ -76,13 +63,17 @@ def config_layouts(config):
     included = data.get("include", [])
     found = []
     for other in [included] if isinstance(included, str) else included:
-        found += config_layouts(other)
-    return found + [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+        found += config_entries(other, key)
+    return found + data.get(key, [])
+
+
+def config_layouts(config):
+    return [cell["name"] for cell in config_entries(config, "cell") if "layout" in cell]
 
 
 def bench_figures(config, bench):
     names = list(SHOWN.get(bench, []))
-    for row in config_rows(config):
+    for row in config_entries(config, "spec"):
         source, _, figure = row.get("figure", "").partition(".")
         if source == bench and figure not in names:
             names.append(figure)
