@@ -189,6 +189,7 @@ def load_record():
 
 
 def save_record(record):
+    record["generated_by"] = "doc/crossings.py (make crossings, make mismatch-corners, make duty-40)"
     RECORD.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
 
 
