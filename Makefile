@@ -62,7 +62,7 @@ check: test
 	  wait $${entry%%:*} || status=1; \
 	  cat build/check/$${entry#*:}.log; \
 	done; \
-	$(PYTHON) .ci/run_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
+	$(PYTHON) .ci/run_times.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
