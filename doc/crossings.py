@@ -139,12 +139,14 @@ def worst_sample(points, figure):
 
 
 def extracted_cells(folder, bench, layouts):
-    """Drawn cells that a run simulated from their extraction rather than their schematic."""
-    found = set()
+    """(drawn cells that a run simulated from their extraction, cells it simulated from a schematic)."""
+    found, schematic = set(), set()
     for netlist in (folder / "spec" / bench).glob("*/cells.spice"):
         text = netlist.read_text(errors="replace").lower()
-        found |= {cell for cell in layouts if re.search(rf"(?m)^\.subckt\s+{re.escape(cell.lower())}\s", text)}
-    return sorted(found)
+        cells = set(re.findall(r"(?m)^\.subckt\s+(\S+)", text))
+        found |= {cell for cell in layouts if cell.lower() in cells}
+        schematic |= cells - {cell.lower() for cell in layouts}
+    return sorted(found), sorted(schematic)
 
 
 # RUNNING
@@ -160,6 +162,7 @@ def simulate(key, config, bench, corner, at="", samples=None, jobs=1):
     process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - start
     folder.mkdir(parents=True, exist_ok=True)
+    extracted, schematic = extracted_cells(folder, bench, config_layouts(config))
     (folder / "sim.log").write_text(output)
 
     points = {point: read_figures("\n".join(log.read_text(errors="replace") for log in logs))
@@ -172,7 +175,7 @@ def simulate(key, config, bench, corner, at="", samples=None, jobs=1):
                             + ["--samples", str(samples)] * (samples is not None)),
         "config": config, "bench": bench, "corner": corner, "at": at, "samples": samples,
         "exit": process.returncode, "failed": failed, "rows": read_rows(output), "points": points,
-        "extracted": extracted_cells(folder, bench, config_layouts(config)),
+        "extracted": extracted, "schematic": schematic,
         "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(wall, 1),
     }
 
@@ -215,6 +218,8 @@ def table(header, lines, widths):
 
 
 def source_words(run):
+    if run["extracted"] and not run.get("schematic", True):
+        return f"extracted {', '.join(run['extracted'])}"
     if run["extracted"]:
         return f"schematic, with the extracted {', '.join(run['extracted'])}"
     return "schematic"
