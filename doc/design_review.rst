@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started, and a
-second reading added one case on the order of the sampling switches. Each finding
-below holds for the plan as it was, and the fix is in the design. The last column
+second reading added one case on the order of the sampling switches (R8). The
+review of the first circuit added R9 to R11, and the review of the plan for the
+drawn array, the model and the logic flow added R12 to R16. Each finding below
+holds for the design as it was then, and the fix is in the design. The last column
 names the test or run that covers it, or says that the part is not built yet.
 
 .. list-table::
@@ -21,7 +23,7 @@ names the test or run that covers it, or says that the part is not built yet.
      - serious
      - Units of 1.15 x 1.15 um (1.3225 um2, about 2.2 fF) in the schematic and in
        the array to be drawn.
-     - DRC of the drawn array (not built yet, listed in signoff/pending)
+     - DRC of the drawn array in signoff/cdac.toml
    * - R2
      - A clock enable leaves every register clocked at 20 MHz in slow mode, and the
        flops' clock energy alone takes the slow supply past its 40 uA stretch row.
@@ -63,7 +65,8 @@ names the test or run that covers it, or says that the part is not built yet.
      - minor
      - The comparator's 300 uV counts as 345 uV at the input, and the array and
        preamp share the first half clock.
-     - model (not built yet); dc at 40 % duty (not run yet)
+     - model (not built yet); dc at ss_cold with 40 % clock duty (make duty-40,
+       recorded in doc/crossings.rst)
    * - R8
      - Top-plate switches that close with the input switches at mid-slot 0 let a
        floating top plate, lifted to about 1.25 V by the precharge after a
@@ -73,5 +76,87 @@ names the test or run that covers it, or says that the part is not built yet.
      - serious (reliability)
      - The top-plate switches close at the start of slot 0, while the drivers still
        hold VREFT, and the drivers release at mid-slot 0.
-     - The project's own row switch_stress (stress at ff_hot, opposite full-scale
-       samples in succession)
+     - The project's own row switch_stress (stress at every corner, opposite
+       full-scale samples in succession)
+   * - R9
+     - At ss_cold the input bootstraps' cascode sees 1.44 V from drain to source at
+       turn-off, above that corner's VDD + 0.1 V, while the stress row ran at
+       ff_hot alone.
+     - serious (reliability)
+     - FIX_R9
+     - COVER_R9
+   * - R10
+     - Sampling linearity was never measured. The input switches keep 0.911 V of
+       overdrive at ss_cold and their on-resistance spreads 57 % over the range,
+       which an estimate puts near -64 dBc of odd harmonics against the -62.6 dBc
+       that R7 leaves for distortion.
+     - serious (stretch row, model input)
+     - No change to the front end was needed. The sampling bench puts both sides
+       of the front end through a full-scale 615 kHz sine at 13 phases with the
+       control's edges and reads each sample near balance, as the last decisions
+       of a conversion do (doc/failures.rst says why a read at mid-scale would
+       measure the preamp's gate charge instead).
+     - The project's own row sampling_thd (sampling at every corner, at most
+       -62.6 dBc) and the sampling bench at the crossings
+   * - R11
+     - A clean-clone CI run took 42 minutes against the 30 minute aim, and
+       current_slow, with three runs in sequence, started late and set the wall
+       time.
+     - serious (CI)
+     - The comparator's 30 mismatch samples run the offset search alone, and
+       gain, noise and resolving time run once a corner in comparator_char.
+       current_slow runs its analog part at a relative tolerance of 1e-3 and its
+       three runs side by side. dc ends two clocks after its last code. current
+       keeps 1e-4, since 1e-3 and 5e-4 stop with "timestep too small".
+     - CI run times in the README, printed by make check
+   * - R12
+     - At the plan's 2.56 um pitch, 2.35 um bottom plates of different groups sit
+       0.21 um apart, under the 0.24 um wide-line space, so every group boundary
+       would be a DRC error.
+     - serious
+     - Units at a 2.61 um pitch. Each 2.35 um plate is drawn on its own, 0.26 um
+       from its neighbours, so no plate is wider than 10 um and the 0.6 um space
+       never applies.
+     - DRC of the drawn array in signoff/cdac.toml; the rules bench (M5.e
+       examined 1025 shapes)
+   * - R13
+     - TopMetal1 strips or a vss-topped dummy ring cannot be drawn under TM1.a and
+       TM1.b, and dummies tied between the top plate and vss would add about
+       13 % of the array to the top plate and fail LVS.
+     - serious
+     - One TopMetal1 sheet over the whole array. The dummies' Metal5 plates merge
+       into one band tied to the sheet, so every dummy is shorted on the top net
+       and LVS drops it, and the schematic's 132 dummies have both plates on the
+       top net. Edge units are shared among the groups in proportion to their
+       size, because each couples about 0.5 fF more to the top plate.
+     - DRC and LVS of the drawn array in signoff/cdac.toml; the project's own row
+       array_top_share (array at every corner, at most 15 %)
+   * - R14
+     - CI could not reach 30 minutes with the first cuts: the configurations ran
+       one after the other, the fault phase waited for the spec phase, and the
+       planted preamp fault reran all 30 comparator samples.
+     - serious (CI)
+     - The configurations in signoff/ run side by side, each with every core. The
+       planted preamp fault is aimed at comparator_systematic_offset, one run at
+       tt. The short comparator_char rows come last in the configuration.
+     - CI run times in the README, printed by make check
+   * - R15
+     - The array has no N+ diffusion, no Metal1 wider than 0.3 um and no
+       TopMetal2, so the project's own rule script would report no violation of
+       those rules without measuring anything.
+     - serious
+     - layout/rules.py prints how many shapes each rule examined, and a rule that
+       examined none says that it was not measured and gives no violation figure.
+       The array's rows ask for no violation and at least one shape in M4.e and
+       M5.e.
+     - The rules bench in signoff/cdac.toml (rows rules_violations,
+       rules_m4_examined, rules_m5_examined) and tests/test_rules.py. The routed
+       control is not built yet.
+   * - R16
+     - If every bench that runs the model first made every parameter run, the
+       repeats in model, dc and the mismatch samples would cost 90 to over 500
+       CPU minutes.
+     - serious (CI)
+     - Each bench will simulate only what its own figure depends on, and only the
+       model bench makes the sampling run.
+     - The model is not built yet
