@@ -241,3 +241,60 @@ Metal4 to Metal3 change sat side by side at the 0.41 um lane pitch.
 
 Fix: the vias of neighbouring lanes were staggered by 0.5 um. Now that the lanes
 are Metal3 from end to end, the closest Via3 cuts of two lanes are 0.56 um apart.
+
+Supply-current benches at a relative tolerance of 1e-3
+------------------------------------------------------
+
+The converter decks run at a relative tolerance of 1e-3, which halves their time.
+The same setting on the supply-current benches stopped both with "timestep too
+small": current at 426 ns on vreft, and the control run of current_slow at 326 ns
+on clk. At 5e-4, current stopped in the same way at 226 ns. Both decks hold the
+synthesized control as kit cells at transistor level.
+
+Fix: current and the two control runs of current_slow keep 1e-4. The analog run of
+current_slow, whose control is in d_cosim, runs at 1e-3, which took it from 236 s
+to 117 s with every charge within 0.06 % of its value at 1e-4. The three runs of
+current_slow now run side by side, so the bench lasts as long as its control run
+over a fast conversion.
+
+Preamp gain in slow mode at ff_hot
+----------------------------------
+
+comparator_char gave a preamp gain of 5.26 in slow mode at ff_hot, against the
+plan's 8, while fast mode gave 8.94 and both modes stayed above 10 at tt and
+ss_cold. The slow tail read 9.59 uA instead of 5 uA, and the output common mode
+fell to 0.459 V.
+
+Cause: at ff_hot the tail unit carries 5 uA with only 108 mV from gate to source,
+so the seven fast tail units, parked with their gates at ground in slow mode, are
+barely a decade below conduction and leak 0.49 uA each (3.4 uA in all). The tail
+unit itself gives 6.16 uA, because its drain sits at 0.36 V against the 0.11 V of
+the diode. The loads then drop 0.86 V and the pair loses its headroom.
+
+At the crossings the same leakage does more harm. At ff, 1.08 V and 85 C the
+slow-mode gain is 0.08 and the fast-mode gain 7.87, and at ff, 1.32 V and 85 C with
+wcs passives it is 0.19 and 7.93 (comparator_char, crossings/alpsar.toml). The
+larger wcs loads and the lower supply leave the pair no headroom at all in slow
+mode.
+
+Fix: none in the design yet. The preamp_gain row stands in the pending list with
+the ff_hot value, and the crossings are listed there too. A switch in series with
+the parked units' drains, or a source that is lifted above ground in slow mode,
+would cut the leakage.
+
+Switch stress at 1.08 V
+-----------------------
+
+stress at the three crossings with a 1.08 V supply gave margins of -0.112 V (ff,
+85 C), -0.189 V (ss, 85 C) and -0.248 V (ss, -40 C, bcs passives) against a limit of
+1.18 V. The worst device is a bootstrap device each time (1.29, 1.37 and 1.43 V),
+and at ss, -40 C with bcs passives a driver device also reaches 1.20 V. The two
+crossings at 1.32 V keep +6 and +12 mV.
+
+Cause: not traced device by device here. The bootstrap figures follow the
+turn-off stress already known at ss_cold (1.44 V on the cascode, whose source
+cannot rise above VDD less a threshold), which a 1.08 V supply brings at any
+temperature. The driver reading is new.
+
+Fix: none in the design yet. The crossings stand in the pending list until
+stress holds there.
