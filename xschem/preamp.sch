@@ -78,10 +78,18 @@ C {lab_pin.sym} 420 230 2 0 {name=l_420_230 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 380 200 0 0 {name=l_380_200 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 420 200 2 0 {name=l_420_200 sig_type=std_logic lab=vdd}
 T {5 uA into RC} 460 160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RC w=0.5e-6 l=291.6506e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 170 2 0 {name=l_700_170 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 700 230 2 0 {name=l_700_230 sig_type=std_logic lab=vss}
-T {150k, holds the pair drains near 0.15 V above the tail} 760 160 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MCA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 720 170 2 0 {name=l_720_170 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 720 230 2 0 {name=l_720_230 sig_type=std_logic lab=vcasr}
+C {lab_pin.sym} 680 200 0 0 {name=l_680_200 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 720 200 2 0 {name=l_720_200 sig_type=std_logic lab=vss}
+T {diode, so vcas falls with temperature and process as the cascodes' gate-source voltage does; 150k alone put vcas at 0.69 V at ss_cold_bcs and 1.05 V at ff_hot_wcs} 760 160 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 200 0 0 {name=RC w=0.5e-6 l=116.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 170 2 0 {name=l_1300_170 sig_type=std_logic lab=vcasr}
+C {lab_pin.sym} 1300 230 2 0 {name=l_1300_230 sig_type=std_logic lab=vss}
+T {60k under the diode, vcas 0.75 to 0.91 V over the corners and crossings} 1360 160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CC w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1000 170 2 0 {name=l_1000_170 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1000 230 2 0 {name=l_1000_230 sig_type=std_logic lab=vss}
@@ -144,22 +152,22 @@ C {lab_pin.sym} -180 930 2 0 {name=l_-180_930 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -220 900 0 0 {name=l_-220_900 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -180 900 2 0 {name=l_-180_900 sig_type=std_logic lab=vss}
 T {16/0.3: gm/Id near 20 and 36 fF on the top plate, 1.8 mV sigma} -140 860 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 760 0 0 {name=M3 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 760 0 0 {name=M3 l=0.13u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+as=10.88p ad=10.88p ps=64.68u pd=64.68u}
 C {lab_pin.sym} -480 730 2 0 {name=l_-480_730 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -480 790 2 0 {name=l_-480_790 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -520 760 0 0 {name=l_-520_760 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -480 760 2 0 {name=l_-480_760 sig_type=std_logic lab=vss}
-T {cascode, lifts ro so gain is gm R} -440 720 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 760 0 0 {name=M4 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {cascode, lifts ro so gain is gm R; 32u for a low saturation voltage, since fast mode at ff, 1.08 V, 85 C has 0.24 V from tail to output} -440 720 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 760 0 0 {name=M4 l=0.13u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+as=10.88p ad=10.88p ps=64.68u pd=64.68u}
 C {lab_pin.sym} -180 730 2 0 {name=l_-180_730 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -180 790 2 0 {name=l_-180_790 sig_type=std_logic lab=xn}
 C {lab_pin.sym} -220 760 0 0 {name=l_-220_760 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -180 760 2 0 {name=l_-180_760 sig_type=std_logic lab=vss}
-T {cascode, lifts ro so gain is gm R} -140 720 0 0 0.2 0.2 {layer=8}
+T {cascode, lifts ro so gain is gm R; 32u for a low saturation voltage, since fast mode at ff, 1.08 V, 85 C has 0.24 V from tail to output} -140 720 0 0 0.2 0.2 {layer=8}
 T {LOADS} 200 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MWP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -177,11 +185,11 @@ C {lab_pin.sym} 520 830 2 0 {name=l_520_830 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 480 800 0 0 {name=l_480_800 sig_type=std_logic lab=modebuf}
 C {lab_pin.sym} 520 800 2 0 {name=l_520_800 sig_type=std_logic lab=vdd}
 T {shorts R7N in fast mode} 560 760 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=R7P w=0.5e-6 l=340.3045e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=R7P w=0.5e-6 l=282.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 770 2 0 {name=l_800_770 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 830 2 0 {name=l_800_830 sig_type=std_logic lab=mp}
-T {175k, slow load with RFP} 860 760 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1100 800 0 0 {name=R7N w=0.5e-6 l=340.3045e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {145k, slow load with RFP; 175k dropped 0.56 V at ff, 1.08 V, 85 C and left the cascodes no room} 860 760 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 1100 800 0 0 {name=R7N w=0.5e-6 l=282.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 770 2 0 {name=l_1100_770 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 830 2 0 {name=l_1100_830 sig_type=std_logic lab=mn}
 C {sg13g2_pr/rppd.sym} 800 1000 0 0 {name=RFP w=0.5e-6 l=48.3814e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
