@@ -106,8 +106,8 @@ T {tail unit, 24/1.5 for weak inversion with 0.13 V at ss_cold, always on} -440 
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 500 0 0 {name=MTF[6:0] l=1.5u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
-C {lab_pin.sym} -180 470 2 0 {name=l_-180_470 sig_type=std_logic lab=ftail}
-C {lab_pin.sym} -180 530 2 0 {name=l_-180_530 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 470 2 0 {name=l_-180_470 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -180 530 2 0 {name=l_-180_530 sig_type=std_logic lab=fsource}
 C {lab_pin.sym} -220 500 0 0 {name=l_-220_500 sig_type=std_logic lab=gfast}
 C {lab_pin.sym} -180 500 2 0 {name=l_-180_500 sig_type=std_logic lab=vss}
 T {seven more units in fast mode} -140 460 0 0 0.2 0.2 {layer=8}
@@ -127,14 +127,14 @@ C {lab_pin.sym} 420 530 2 0 {name=l_420_530 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 500 0 0 {name=l_380_500 sig_type=std_logic lab=modebuf}
 C {lab_pin.sym} 420 500 2 0 {name=l_420_500 sig_type=std_logic lab=vss}
 T {parks the fast units} 460 460 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 500 0 0 {name=MSD l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 500 0 0 {name=MSS l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 720 470 2 0 {name=l_720_470 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 720 530 2 0 {name=l_720_530 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 720 470 2 0 {name=l_720_470 sig_type=std_logic lab=fsource}
+C {lab_pin.sym} 720 530 2 0 {name=l_720_530 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 500 0 0 {name=l_680_500 sig_type=std_logic lab=modeb}
 C {lab_pin.sym} 720 500 2 0 {name=l_720_500 sig_type=std_logic lab=vss}
-T {cuts the parked units' leakage from the tail, 12 nA off at ff_hot against their 3.4 uA; 8/0.13 drops a few mV in fast mode} 760 460 0 0 0.2 0.2 {layer=8}
+T {source switch, off in slow mode so the parked units' sources rise and their 3.4 uA of leakage at ff_hot stops; a short device, since at L=0.13u it leaks a fortieth of a tail unit. In the drains it left a floating node that stalled the mismatch runs at the clock edge} 760 460 0 0 0.2 0.2 {layer=8}
 T {INPUT PAIR AND CASCODES} -600 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 900 0 0 {name=M1 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
