@@ -263,7 +263,9 @@ Preamp gain in slow mode at ff_hot
 comparator_char gave a preamp gain of 5.26 in slow mode at ff_hot, against the
 plan's 8, while fast mode gave 8.94 and both modes stayed above 10 at tt and
 ss_cold. The slow tail read 9.59 uA instead of 5 uA, and the output common mode
-fell to 0.459 V.
+fell to 0.459 V. At the crossings the slow mode stopped working: a gain of 0.08
+and 5265 uV of noise at ff, 1.08 V, 85 C, and a gain of 0.19 at ff, 1.32 V, 85 C
+with wcs passives. Fast mode read 7.87 and 7.93 at the same two crossings.
 
 Cause: at ff_hot the tail unit carries 5 uA with only 108 mV from gate to source,
 so the seven fast tail units, parked with their gates at ground in slow mode, are
@@ -271,16 +273,98 @@ barely a decade below conduction and leak 0.49 uA each (3.4 uA in all). The tail
 unit itself gives 6.16 uA, because its drain sits at 0.36 V against the 0.11 V of
 the diode. The loads then drop 0.86 V and the pair loses its headroom.
 
-At the crossings the same leakage does more harm. At ff, 1.08 V and 85 C the
-slow-mode gain is 0.08 and the fast-mode gain 7.87, and at ff, 1.32 V and 85 C with
-wcs passives it is 0.19 and 7.93 (comparator_char, crossings/alpsar.toml). The
-larger wcs loads and the lower supply leave the pair no headroom at all in slow
-mode.
+With the leakage gone, a sweep of the cascode gate on the schematic showed a
+second limit. The best vcas is 0.75 to 0.85 V at every hot corner and crossing,
+in both modes, but 150k under a 5 uA copy put vcas at 0.69 V at ss_cold_bcs and
+1.05 V at ff_hot_wcs, because it follows the resistor corner and the copy's
+drain voltage and not the devices. At ff, 1.08 V, 85 C the outputs sit at about
+0.53 V and the 0.24 V from tail to output left the input pair and the cascodes
+in triode.
 
-Fix: none in the design yet. The preamp_gain row stands in the pending list with
-the ff_hot value, and the crossings are listed there too. A switch in series with
-the parked units' drains, or a source that is lifted above ground in slow mode,
-would cut the leakage.
+Fix, in the preamp schematic:
+
+- A switch (MSS, 8/0.13) in the common source of the seven fast units, off in
+  slow mode. Their sources then rise and the leakage stops. At L = 0.13 um the
+  switch leaks 12 nA at ff_hot against 490 nA for a tail unit. In fast mode it
+  degenerates the seven units, which costs 5 to 7 % of the fast tail current.
+- vcas comes from a diode (MCA, 1/1) over 60k instead of 150k alone, so it falls
+  with temperature and process as the cascodes' gate-source voltage does. It now
+  spans 0.75 to 0.91 V over the corners and crossings.
+- The cascodes are 32 um wide instead of 16 um, for a lower saturation voltage
+  in fast mode.
+- The slow loads are 145k instead of 175k, since the slow tail still carries
+  6.3 uA at ff_hot (its drain sits higher than the diode's) and 175k left the
+  outputs no room at ff, 1.08 V, 85 C.
+
+The slow tail current is not matched to the diode yet, and the smaller slow
+loads absorb its spread. comparator_char on the schematic before and after the
+fix, fast / slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain before
+     - Gain after
+     - Noise after (uV)
+     - Tail after (uA)
+     - Output common mode after (mV)
+   * - tt
+     - 10.27 / 13.71
+     - 9.93 / 11.77
+     - 133 / 100
+     - 38.8 / 5.46
+     - 701 / 741
+   * - ss_cold
+     - 12.27 / 16.71
+     - 11.84 / 14.56
+     - 107 / 79
+     - 32.7 / 4.66
+     - 619 / 654
+   * - ff_hot
+     - 8.94 / 5.26
+     - 8.62 / 10.23
+     - 158 / 119
+     - 44.7 / 6.27
+     - 800 / 841
+   * - ff, 1.08 V, 85 C
+     - 7.87 / 0.08
+     - 7.98 / 9.31
+     - 162 / 124
+     - 44.0 / 6.25
+     - 565 / 603
+   * - ff, 1.32 V, 85 C, wcs
+     - 7.93 / 0.19
+     - 10.04 / 11.58
+     - 140 / 106
+     - 44.8 / 6.29
+     - 688 / 733
+
+The other three crossings are in the crossings record, with both modes at 9.2 or
+more. Fast mode at ff, 1.08 V, 85 C is still short of 8. Its outputs sit at
+0.56 V with 0.26 V from tail to output, and the fast tail carries 10 % more than
+its 40 uA because the units' drains sit at 0.30 V against the diode's 0.11 V. A
+tail that copies the diode's drain voltage, or a matching drop under the diode
+for the source switch, is the next try.
+
+Timestep failure in the comparator mismatch runs
+------------------------------------------------
+
+With the fast-unit switch first placed in the drains (between the tail and the
+seven parked units), 2 of the 30 mismatch samples of comparator at tt stopped
+with "Timestep too small" at the clock edge, reported at node ibias, and so gave
+no offset.
+
+Cause: not traced to a device. In slow mode the node between the switch and the
+parked drains has only off devices to hold it. The failure moved between
+samples with small changes to the preamp (one sample failed with a 16 um source
+switch, none with an 8 um one), so it is a convergence hazard of the solver at
+the clock edge rather than a property of the circuit.
+
+Fix: the switch sits in the sources, 8 um wide. All 30 samples then ran, with an
+offset of at most 5.77 mV (sigma 2.56 mV) against 15 mV. Note that the deck of
+a stalled sample still prints an offset (50 mV in one fast-mode case), and only
+the solver's message in the log marks the sample as failed.
 
 Switch stress at 1.08 V
 -----------------------

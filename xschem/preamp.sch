@@ -134,7 +134,7 @@ C {lab_pin.sym} 720 470 2 0 {name=l_720_470 sig_type=std_logic lab=fsource}
 C {lab_pin.sym} 720 530 2 0 {name=l_720_530 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 500 0 0 {name=l_680_500 sig_type=std_logic lab=modeb}
 C {lab_pin.sym} 720 500 2 0 {name=l_720_500 sig_type=std_logic lab=vss}
-T {source switch, off in slow mode so the parked units' sources rise and their 3.4 uA of leakage at ff_hot stops; a short device, since at L=0.13u it leaks a fortieth of a tail unit. In the drains it left a floating node that stalled the mismatch runs at the clock edge} 760 460 0 0 0.2 0.2 {layer=8}
+T {off in slow mode, so the parked units' sources rise and their 3.4 uA of leakage at ff_hot stops; L=0.13u leaks 12 nA there against 490 nA for a tail unit; costs the fast tail 6 %. In the drains, 2 of 30 mismatch runs stalled at the clock edge} 760 460 0 0 0.2 0.2 {layer=8}
 T {INPUT PAIR AND CASCODES} -600 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 900 0 0 {name=M1 l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
