@@ -126,3 +126,11 @@ C {sg13g2_pr/cap_cpara.sym} 720 760 0 0 {name=CPVG model=cparasitic C=1f spicepr
 C {lab_pin.sym} 720 730 0 0 {name=l88 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 720 790 0 0 {name=l89 sig_type=std_logic lab=vss}
 T {share of the gate line} 760 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 760 0 0 {name=MNK l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1000 730 0 0 {name=l90 sig_type=std_logic lab=nand_mid}
+C {lab_pin.sym} 960 760 0 0 {name=l91 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1000 790 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 760 0 0 {name=l93 sig_type=std_logic lab=vss}
+T {keeper, minimum width: holds nand_mid at ground while disabled, so a d edge ahead of en cannot pull it below} 1040 720 0 0 0.2 0.2 {}
