@@ -102,15 +102,67 @@ bootstrap, so the bootstrap has no part in it.
 Cause: enb falls in about 0.1 ns and couples ngate to -0.16 V through MPO1 and
 MNO1 while nor_mid is still at 1.03 V.
 
-No fix is in the design yet, and switch_stress at ss_cold stands in the pending
-list. Two trial runs at ss_cold made it worse: the enable inverter at twice its
-channel length gave 1.215 V (on the inverter itself, whose output the 0.1 ns edge
-of en kicks above VDD), and the enable PMOS of the NOR moved next to VDD gave
-1.336 V on the other PMOS. drv_en reaches all 40 drivers from the control's bridge
-in 0.1 ns, and a third trial with the bridge's edges at 0.3 ns gave a margin of
-+7.0 mV at ss_cold (MPO1 at 1.173 V, the bootstraps at 1.154 V). The fix
-therefore belongs to the edge rate of the control's outputs into the drivers, in
-the bridge model and in the cells that will drive those nets.
+Two trial runs at ss_cold made it worse: the enable inverter at twice its channel
+length gave 1.215 V (on the inverter itself, whose output the 0.1 ns edge of en
+kicks above VDD), and the enable PMOS of the NOR moved next to VDD gave 1.336 V on
+the other PMOS. A third trial with the bridge's edges at 0.3 ns gave +7.0 mV at
+ss_cold (MPO1 at 1.173 V, the bootstraps at 1.154 V), so the cause is the edge
+rate of drv_en, which reached all 40 drivers straight from the control's bridge.
+
+Fix: drv_en is buffered in the top level by a kit sg13g2_buf_1, with 60 fF of
+estimated wire beside the 40 driver inputs, so its edges are set by transistors in
+the d_cosim decks and in the decks with the synthesized control alike (there
+drv_en comes from an or2_1). In the stress runs below the driver side of drv_en
+measured 1.0 ns (rise) and 0.8 ns (fall) at tt, 1.5 and 1.2 ns at ss_cold, and
+0.73 and 0.65 ns at ff_hot, from 10 to 90 %. The slower edge brought out the two
+faults in the next sections, and with all three fixes in, the stress bench
+(schematic drivers, extracted array, ``signoff sim`` at each corner) gave:
+
+========  ========  ==========================  ===========================
+Corner    Margin    Worst device                Worst driver device
+========  ========  ==========================  ===========================
+tt        +26.8 mV  MPEN1, 1.273 V from d to s  the same
+ss_cold   +7.1 mV   Mn2 of xbootn, 1.173 V      MPO1, 1.159 V from g to s
+ff_hot    +14.8 mV  MPEN1, 1.405 V from d to s  the same
+========  ========  ==========================  ===========================
+
+At the enable edge of slot 4, ngate now stays above -38 mV at ss_cold and MPO1
+sees at most 1.112 V from drain to source (the lowest ngate, -94 mV, follows a d
+edge late in a conversion). The margin at ff_hot fell from +20.1 mV because enb is
+pulled to -85 mV at the start of slot 0, when every d rises at once. dc at ss_cold still gives the ideal codes, and sampling at ss_cold
+still meets sampling_thd (see the README).
+
+Driver NAND node below ground behind the enable buffer
+------------------------------------------------------
+
+With the buffer alone, stress gave margins of -114 mV at ss_cold, -90 mV at tt and
+-58 mV at ff_hot. MNA1 saw 1.294 V from drain to source at ss_cold, in every
+driver whose d falls at slot 4.
+
+Cause: d still switches with the control's fast edges, and drv_en now starts to
+rise about 0.25 ns later. While MNA1 is off, nand_mid floats, and MNA2 turning off
+pulls it to -0.21 V with pgate at VDD. The same happens in silicon, where d comes
+from a flop and drv_en from a gate and a long line.
+
+Fix: a minimum-width keeper (MNK, gate on enb) holds nand_mid at ground whenever
+the driver is disabled. nand_mid now stays above -68 mV at ss_cold.
+
+Dummy bottom plate lifted by its neighbours' lanes
+--------------------------------------------------
+
+With the buffer and the keeper, stress at ss_cold gave -30.7 mV. The bottom plate
+of the dummy's resting half (bp18) rose to 1.211 V at the start of slot 0, so MPD
+and MND of its driver saw 1.211 V from gate to drain. The run with the buffer alone
+showed the same 1.211 V behind the NAND failure.
+
+Cause: in the drawn array the lane of b18 couples 12.6, 13.4 and 12.8 fF to the
+lanes of b16, b17 and b19, and 6.2 fF to b6, against 0.3 fF to the top plate
+beside its own unit. At slot 0, b19 and often b16 and b17 rise from VREFB to
+VREFT, while bp18 stays at VREFT behind a PMOS of 0.15 um, exactly as strong as
+the ones that move its neighbours.
+
+Fix: the four dummy halves use the driver of weight 32 (MPD of 0.4 um). bp18 now
+peaks at 1.133 V at ss_cold and bn19 at 1.088 V.
 
 Sampling distortion read at mid-scale
 -------------------------------------
