@@ -129,8 +129,12 @@ ff_hot    +14.8 mV  MPEN1, 1.405 V from d to s  the same
 At the enable edge of slot 4, ngate now stays above -38 mV at ss_cold and MPO1
 sees at most 1.112 V from drain to source (the lowest ngate, -94 mV, follows a d
 edge late in a conversion). The margin at ff_hot fell from +20.1 mV because enb is
-pulled to -85 mV at the start of slot 0, when every d rises at once. dc at ss_cold still gives the ideal codes, and sampling at ss_cold
-still meets sampling_thd (see the README).
+pulled to -85 mV at the start of slot 0, when every d rises at once. dc at
+ss_cold (``signoff sim``, extracted array) then gave the codes 12, 124, 292, 420,
+612, 836, 995 and 1021. The sampling bench at ss_cold fails on settling, with and
+without these fixes (see the last section).
+
+
 
 Driver NAND node below ground behind the enable buffer
 ------------------------------------------------------
@@ -293,3 +297,20 @@ Metal4 to Metal3 change sat side by side at the 0.41 um lane pitch.
 
 Fix: the vias of neighbouring lanes were staggered by 0.5 um. Now that the lanes
 are Metal3 from end to end, the closest Via3 cuts of two lanes are 0.56 um apart.
+
+Slot 4 reads not settled at ss_cold
+-----------------------------------
+
+The sampling bench at ss_cold (``signoff sim``, extracted array) stops before it
+measures sampling_thd, because a read of the top plates moves by more than the
+bench's 0.02 LSB in its last 5 ns. The design before the enable buffer gave
+0.598 LSB, and with the buffer, the keeper and the dummy's larger driver it gave
+0.777 LSB. The first read of slot 4, which follows the enable and the step from
+all VREFT to the pattern, moves most. The second read, after a step of 8 LSB with
+the drivers already enabled, still moves by about 0.07 LSB, so the slow tail was
+there before the enable edge was slowed.
+
+No fix is in the design yet. The cause is not found. The lanes of the drawn array
+add about 40 fF of coupling to each small group, which the minimum-width drivers
+of weight 16 and below must also drive.
+
