@@ -19,25 +19,28 @@ AMPLITUDE = 512  # LSB of the differential input, full scale
 PHASE = 10  # degrees, so that no sample falls on a peak
 
 # SAMPLING PLAN
-# A sample takes five slots: precharge and tracking (slots 0 to 2), the sample edge and
-# the input switches' release (slot 3), and the read (slot 4). The edges are the
-# control's, and the twelve decision slots are left out. 2 cycles in 13 samples put
-# the fundamental and harmonics 2 to 6 each on its own DFT bin (2, 4, 6, 5, 3, 1).
-# A slot 4 before the first sample lets the drivers start as after a read.
+# A sample takes six slots: precharge and tracking (slots 0 to 2), the sample edge and
+# the input switches' release (slot 3), and two reads (slots 4 and 5). The edges are the
+# control's, and the decision slots are left out. 2 cycles in 11 samples put the
+# fundamental and harmonics 2 to 5 each on its own DFT bin (2, 4, 5, 3, 1).
+# A read slot before the first sample lets the drivers start as after a read.
 TSLOT = 50e-9
-TSAMPLE = 5 * TSLOT
+TSAMPLE = 6 * TSLOT
 T0 = TSLOT
-COUNT = 13
+COUNT = 11
 CYCLES = 2
-FREQUENCY = CYCLES / (COUNT * TSAMPLE)  # 615 kHz
+FREQUENCY = CYCLES / (COUNT * TSAMPLE)  # 606 kHz
 TSTOP = T0 + COUNT * TSAMPLE
 
-# The read sets each sample's own code, less and more STEP / 2, in the two halves of
-# slot 4, as the last decisions of a conversion do. The preamp's gate charge is
-# nonlinear in the differential top-plate voltage, so a read at mid-scale would show
-# distortion that the converter, deciding near balance, does not have.
+# The reads set each sample's own code, less and more STEP / 2, in slots 4 and 5, as the
+# last decisions of a conversion do. The preamp's gate charge is nonlinear in the
+# differential top-plate voltage, so a read at mid-scale would show distortion that the
+# converter, deciding near balance, does not have. Each read takes a whole slot, because
+# the drawn array at ss_cold is still moving by more than 0.02 LSB half a slot after the
+# first move, a residue that the converter's redundancy absorbs but a read of the
+# sampled charge must not see.
 STEP = 8
-READ_BEFORE = 1e-9  # before each half slot ends
+READ_BEFORE = 1e-9  # before each read slot ends
 SETTLE_LSB = 0.02
 RESIDUE_LSB = 16
 
@@ -95,11 +98,11 @@ def thresholds():
 # DECK
 
 def pwl(levels, vdd):
-    """PWL of one driver input: high from each slot 0, levels[m] = (first, second) half of slot 4."""
+    """PWL of one driver input: high from each slot 0, levels[m] = (first, second) read in slots 4 and 5."""
     points = [(0.0, levels[0][0])]
     for m, (first, second) in enumerate(levels[1:]):
         start = T0 + m * TSAMPLE
-        points += [(start, 1), (start + 4 * TSLOT, first), (start + 4.5 * TSLOT, second)]
+        points += [(start, 1), (start + 4 * TSLOT, first), (start + 5 * TSLOT, second)]
     text, level = [], points[0][1]
     for at, new in points:
         if at > 0 and new != level:
@@ -190,7 +193,7 @@ def switch_delays(columns, starts):
 
 
 def read_samples(columns, starts, centres):
-    """Samples in LSB from the top-plate difference read twice in slot 4, and the attenuation.
+    """Samples in LSB from the top-plate difference read in slots 4 and 5, and the attenuation.
 
     The first read holds the pattern of centre - STEP / 2, the second centre + STEP / 2,
     so their difference is STEP LSB times the attenuation. Each read must have settled.
@@ -198,8 +201,8 @@ def read_samples(columns, starts, centres):
     time = columns["time"]
     difference = columns["topn"] - columns["topp"]
     at = lambda when: np.interp(when, time, difference)  # noqa: E731
-    first = starts + 1.5 * TSLOT - READ_BEFORE
-    second = starts + 2 * TSLOT - READ_BEFORE
+    first = starts + 2 * TSLOT - READ_BEFORE
+    second = starts + 3 * TSLOT - READ_BEFORE
     if second[-1] > time[-1]:
         raise ValueError("the record ends before the last read")
     below, above = at(first), at(second)

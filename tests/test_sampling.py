@@ -51,7 +51,7 @@ def test_plan_is_coherent():
 
 # RECORD
 
-def record(samples, gain=0.9, settle=0.0, swap=False):
+def record(samples, gain=0.9, settle=0.0, tau=5e-9, swap=False):
     """Columns as the deck writes them: trk_top, and topn - topp that reads the samples."""
     time = np.arange(0, sampling.TSTOP, 0.1e-9)
     starts = sampling.edge_times()
@@ -60,9 +60,9 @@ def record(samples, gain=0.9, settle=0.0, swap=False):
     difference = np.zeros_like(time)
     for start, x, centre in zip(starts, samples, centres):
         sample[(time >= start - 3 * sampling.TSLOT) & (time < start)] = VDD
-        for offset, level in ((1.0, centre - STEP / 2), (1.5, centre + STEP / 2)):
-            window = (time >= start + offset * sampling.TSLOT) & (time < start + (offset + 0.5) * sampling.TSLOT)
-            ramp = 1 + settle * np.exp(-(time[window] - start - offset * sampling.TSLOT) / 5e-9)
+        for offset, level in ((1.0, centre - STEP / 2), (2.0, centre + STEP / 2)):
+            window = (time >= start + offset * sampling.TSLOT) & (time < start + (offset + 1.0) * sampling.TSLOT)
+            ramp = 1 + settle * np.exp(-(time[window] - start - offset * sampling.TSLOT) / tau)
             difference[window] = gain * LSB * (x - level) * ramp
     columns = {"time": time, "sample": sample, "topn": difference / 2 + 0.55, "topp": -difference / 2 + 0.55}
     if swap:
@@ -95,7 +95,7 @@ def test_swapped_top_plates_fail():
 
 
 def test_unsettled_read_fails():
-    columns = record(sampling.source(sampling.edge_times()), settle=1.0)
+    columns = record(sampling.source(sampling.edge_times()), settle=1.0, tau=20e-9)
     with pytest.raises(ValueError, match="moves"):
         sampling.read_samples(columns, sampling.sample_edges(columns, VDD), sampling.thresholds())
 
