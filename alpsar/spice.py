@@ -1,4 +1,6 @@
 import re
+import subprocess
+import time
 from pathlib import Path
 
 
@@ -31,3 +33,19 @@ def link_cosim_images(text, folder):
         return f"{match[1]}./{place.name}"
 
     return re.sub(r'(sim_args\s*=\s*\[\s*")([^"]+)', link, text)
+
+
+def run_ngspice(deck, log_name, errors):
+    """Run a deck in batch in its own folder, and return its log text and the seconds it took.
+
+    A non-zero exit or a log line that errors matches ends the bench, naming the log.
+    """
+    folder, log = Path(deck).parent, Path(deck).parent / log_name
+    started = time.monotonic()
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = errors.search(text)
+    if done.returncode != 0 or found:
+        raise SystemExit(f"ngspice failed ({found[0] if found else f'exit {done.returncode}'}), see {log}")
+    return text, time.monotonic() - started

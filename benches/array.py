@@ -1,13 +1,12 @@
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from alpsar.spice import run_ngspice  # noqa: E402
 from alpsar.array import (CODES, GROUP_UNITS, code_pattern, endpoint_errors, group_ratio_errors,  # noqa: E402
                           top_share, units_up, worst)
 
@@ -58,14 +57,8 @@ def read_tops(text):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    started = time.monotonic()
-    with open(folder / "array.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "array.log").read_text(errors="replace")
-    if done.returncode != 0 or LOG_ERROR.search(text):
-        found = LOG_ERROR.search(text)
-        raise SystemExit(f"ngspice failed ({found[0] if found else f'exit {done.returncode}'}), see {folder}/array.log")
-    print(f"ngspice ran {time.monotonic() - started:.0f} s", file=sys.stderr)
+    text, seconds = run_ngspice(deck, "array.log", LOG_ERROR)
+    print(f"ngspice ran {seconds:.0f} s", file=sys.stderr)
 
     tops = read_tops(text)
     volts = [tops[f"code{code}"] for code in CODES]

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from alpsar.record import edges, read_wrdata  # noqa: E402
 from alpsar.search import WEIGHTS, Array  # noqa: E402
 from alpsar.sinefit import dynamic_figures  # noqa: E402
+from alpsar.spice import run_ngspice  # noqa: E402
 
 LSB = 1.6 / 1024
 CM = 0.55
@@ -233,12 +233,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
     deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-    with open(folder / "sampling.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "sampling.log").read_text(errors="replace")
-    if done.returncode != 0 or LOG_ERROR.search(text):
-        found = LOG_ERROR.search(text)
-        raise SystemExit(f"ngspice failed ({found[0] if found else f'exit {done.returncode}'}), see {folder}/sampling.log")
+    run_ngspice(deck, "sampling.log", LOG_ERROR)
     cpu = os.times().children_user + os.times().children_system
     print(f"ngspice took {cpu:.0f} s of CPU at {corner}", file=sys.stderr)
 

@@ -1,8 +1,6 @@
 import os
 import re
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from alpsar.record import edges, read_wrdata  # noqa: E402
-from alpsar.spice import link_cosim_images, subckt_blocks  # noqa: E402
+from alpsar.spice import link_cosim_images, run_ngspice, subckt_blocks  # noqa: E402
 
 LSB = 1.6 / 1024
 CM = 0.55
@@ -289,14 +287,8 @@ def main():
 
     # Simulation
     deck, count = write_deck(folder, os.environ["SIGNOFF_HEADER"], netlist, nodes, cells)
-    started = time.monotonic()
-    with open(folder / "stress.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "stress.log").read_text(errors="replace")
-    if done.returncode != 0 or LOG_ERROR.search(text):
-        found = LOG_ERROR.search(text)
-        raise SystemExit(f"ngspice failed ({found[0] if found else f'exit {done.returncode}'}), see {folder}/stress.log")
-    print(f"ngspice ran {time.monotonic() - started:.0f} s at {corner}", file=sys.stderr)
+    text, seconds = run_ngspice(deck, "stress.log", LOG_ERROR)
+    print(f"ngspice ran {seconds:.0f} s at {corner}", file=sys.stderr)
 
     # Stress
     columns = read_record(folder, nodes, count)

@@ -83,8 +83,14 @@ names the test or run that covers it, or says that the part is not built yet.
        turn-off, above that corner's VDD + 0.1 V, while the stress row ran at
        ff_hot alone.
      - serious (reliability)
-     - FIX_R9
-     - COVER_R9
+     - The clamp path of the bootstrap has two cascodes. The upper one is gated by
+       the boosted node, so its source rides a threshold below the switch gate,
+       and the lower one, gated by VDD, takes the rest. Fixing it brought out
+       overshoots in the drivers at ss_cold, so drv_en now reaches the 40 drivers
+       through a kit buffer, the drivers' NAND node has a keeper, and the dummy
+       halves sit on the weight-32 driver.
+     - The project's own row switch_stress at all three corners, each against
+       its own VDD + 0.1 V (stress), and the stress bench at the crossings
    * - R10
      - Sampling linearity was never measured. The input switches keep 0.911 V of
        overdrive at ss_cold and their on-resistance spreads 57 % over the range,

@@ -425,33 +425,48 @@ the solver's message in the log marks the sample as failed.
 Switch stress at 1.08 V
 -----------------------
 
-stress at the three crossings with a 1.08 V supply gave margins of -0.112 V (ff,
-85 C), -0.189 V (ss, 85 C) and -0.248 V (ss, -40 C, bcs passives) against a limit of
-1.18 V. The worst device is a bootstrap device each time (1.29, 1.37 and 1.43 V),
-and at ss, -40 C with bcs passives a driver device also reaches 1.20 V. The two
-crossings at 1.32 V keep +6 and +12 mV.
+stress at the three crossings with a 1.08 V supply first gave margins of -0.112 V
+(ff, 85 C), -0.189 V (ss, 85 C) and -0.248 V (ss, -40 C, bcs passives) against a
+limit of 1.18 V. The worst device was a bootstrap device each time (1.29, 1.37
+and 1.43 V), and at ss, -40 C with bcs passives a driver device also reached
+1.20 V.
 
-Cause: not traced device by device here. The bootstrap figures follow the
-turn-off stress already known at ss_cold (1.44 V on the cascode, whose source
-cannot rise above VDD less a threshold), which a 1.08 V supply brings at any
-temperature. The driver reading is new.
+Cause: the bootstrap's cascode turn-off stress and the drivers' NOR and NAND
+nodes below ground, the same faults as at ss_cold.
 
-Fix: none in the design yet. The crossings stand in the pending list until
-stress holds there.
+Fix: the bootstrap's two-cascode clamp path, the enable buffer, the NAND keeper
+and the dummy on the weight-32 driver. The crossings run after them gave +13.5 mV
+(ff, 1.08 V, 85 C) and +8.9 mV (ss, -40 C, bcs passives), but -6.7 mV at ss,
+1.08 V, 85 C with wcs passives, where a top-plate or input switch device sees
+1.187 V. That crossing stands in the pending list.
 
 Slot 4 reads not settled at ss_cold
 -----------------------------------
 
-The sampling bench at ss_cold (``signoff sim``, extracted array) stops before it
-measures sampling_thd, because a read of the top plates moves by more than the
+The sampling bench at ss_cold (``signoff sim``, extracted array) stopped before it
+measured sampling_thd, because a read of the top plates moved by more than the
 bench's 0.02 LSB in its last 5 ns. The design before the enable buffer gave
 0.598 LSB, and with the buffer, the keeper and the dummy's larger driver it gave
-0.777 LSB. The first read of slot 4, which follows the enable and the step from
-all VREFT to the pattern, moves most. The second read, after a step of 8 LSB with
-the drivers already enabled, still moves by about 0.07 LSB, so the slow tail was
-there before the enable edge was slowed.
+0.777 LSB. At tt the same bench gave 0.094 LSB. The first read of slot 4, which
+follows the enable and the step from all VREFT to the pattern, moves most. The
+second read, after a step of 8 LSB with the drivers already enabled, still moved
+by about 0.07 LSB.
 
-No fix is in the design yet. The cause is not found. The lanes of the drawn array
-add about 40 fF of coupling to each small group, which the minimum-width drivers
-of weight 16 and below must also drive.
+Cause: a rerun at ss_cold with the bottom plates and references saved showed the
+groups of 32 and 64 units slewing for about 8 ns and then settling with a time
+constant near 3 ns, and VREFT drooping by 39 mV and recovering with them. The
+lanes of the drawn array add about 40 fF of coupling to each small group, and the
+groups load each other through it, so the array settles more slowly than the
+schematic with its estimated wire loads did. Half a slot after the first move
+the top plates are still within about 1 LSB, which the redundant first decisions
+absorb, and after an 8 LSB step they are within 0.1 LSB, inside the 0.2 LSB that
+the plan gives to settling in the last stage.
+
+Fix: the sampling bench measures the sampled charge, not the settling, so each of
+its two reads now takes a whole slot (slots 4 and 5), with 11 samples of 2 cycles
+at 606 kHz in place of 13 samples in five slots. It then gave -71.1 dBc at tt,
+-71.5 dBc at ss_cold and -70.4 dBc at ff_hot. The read patterns follow each
+sample's code, so the figure now includes the drawn array's own level errors
+(array bench: up to 0.55 LSB from the endpoint line), which the schematic array
+did not have. The settling of the drawn array stands in the pending list.
 
