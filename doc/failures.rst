@@ -470,3 +470,17 @@ sample's code, so the figure now includes the drawn array's own level errors
 (array bench: up to 0.55 LSB from the endpoint line), which the schematic array
 did not have. The settling of the drawn array stands in the pending list.
 
+dc at ff_hot stopped in the solver
+----------------------------------
+
+The clean-clone CI run on commit 212e272 lost dc at ff_hot: ngspice stopped with
+"timestep too small" at 4.85 us, trouble with node vreft, so dc_endpoint had no
+figure there. The same deck had run at ff_hot before the preamp's source switch
+went in, and dc at the crossing ff, 1.08 V, 85 C stopped the same way at 951 ns.
+
+Cause: not traced. The preamp's new source node showed the same kind of stall in
+two comparator mismatch samples.
+
+Fix: dc runs at a relative tolerance of 1e-4, the setting that the kit's PSP
+models need elsewhere, with a 30 minute limit. The change was committed before a
+dc run at ff_hot with it had finished here.

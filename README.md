@@ -11,8 +11,10 @@ shifted by half a coarse LSB, and an overlap addition corrects the code. A settl
 error of up to 32 LSB in the first four decisions, or 4 LSB in the next four, leaves
 the code right.
 
-This is a first cut. Every analog block is transistors on the schematic, nothing is
-drawn yet, and the control runs inside ngspice through d_cosim.
+Every analog block is transistors. The capacitor array is drawn in Magic, and the
+converter benches simulate its extraction, while the other blocks are simulated
+from their schematics. The control runs inside ngspice through d_cosim, or as its
+synthesized netlist of kit cells in the supply-current benches.
 
 ## Block diagram
 
@@ -34,40 +36,64 @@ drawn yet, and the control runs inside ngspice through d_cosim.
 |---|---|---|
 | bootstrap | xschem/bootstrap.sch | Boosted gate at source plus VDD for the input and top-plate switches |
 | topswitch | xschem/topswitch.sch | Top plate to VCM while tracking |
-| cdac | xschem/cdac.sch (written by xschem/cdac_sch.py) | 1024 units of 1.15 x 1.15 um, 20 bottom-plate half groups, dummy ring |
+| cdac | layout/cdac.tcl (Magic), schematic xschem/cdac.sch (written by xschem/cdac_sch.py) | 1024 units of 1.15 x 1.15 um, 20 bottom-plate half groups, dummy ring |
 | dacdrv | xschem/dacdrv*.sch | Input switch and two-level driver of one half group, scaled with weight |
 | preamp | xschem/preamp.sch | NMOS pair, tail from IBIAS, tail and loads scaled by the mode |
 | strongarm | xschem/strongarm.sch | Latch, SR latch and its own clock buffer |
-| alpsar | spice/alpsar.spice | Top level, hand-written |
+| alpsar | spice/alpsar.spice | Top level, hand-written, with the kit buffer that drives drv_en to the 40 drivers |
 | sar_ctrl | rtl/sar_ctrl.sv | Phases, redundant search, correction, slow-mode clock gate |
+
+## Layout
+
+The capacitor array is drawn by layout/cdac.tcl (`make layout`, GDS in
+build/layout). It holds 34 x 34 units at a 2.61 um pitch, with the 20 half groups
+placed point-symmetric about the centre, one TopMetal1 sheet as the top plate, a
+ring of dummies shorted on the top net, a Metal3 lane for each group in each
+column and a p+ substrate ring. signoff/cdac.toml judges it alone (DRC in the
+kit's deck, LVS, extraction, the array bench and the kit rules that
+layout/rules.py measures). The picture below shows the groups as traced from the
+GDS (`make placement`).
+
+![Placement of the half groups](doc/cdac_placement.png)
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn or extracted yet) and
-comes from the whole sign-off run that `.ci/run` made on a clean clone of main,
-whose times are given under CI run times.
+The figures below come from the clean-clone run of `.ci/run` on commit 212e272
+(signoff run on both configurations). The array is extracted in every converter
+bench and in the array bench; the other blocks are their schematics. The worst
+corner is given where a row runs at several.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source and run |
-|---|---|---|---|---|---|
-| transfer_typical, twelve codes at the search's decision levels | at most 2 LSB | 0 LSB | | | schematic, transfer |
-| dc_endpoint, eight codes over full scale | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, dc |
-| mode_match, four inputs in both modes | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, modes |
-| comparator_offset, 30 mismatch samples, both modes | within 15 mV | -4.90 to +4.72 mV | | | schematic, comparator |
-| supply_fast, VDD plus IBIAS | at most 250 uA | 114.7 uA | | | schematic with the synthesized control, current |
-| reference_current | reported | 5.88 uA from VREFT | | | schematic, current |
-| supply_slow (stretch) | at most 40 uA | 35.76 uA | | | schematic, current_slow |
-| switch_stress, the project's own row | margin to VDD + 0.1 V at least 0 | | | +7.9 mV (1.412 V worst) | schematic, stress |
-| model_agreement, sndr, dnl, missing_codes | | not built yet | | | |
+| Row | Limit | Worst (corner) | Range | Source and run |
+|---|---|---|---|---|
+| transfer_typical | at most 2 LSB | 0 LSB (tt) | | extracted array, transfer |
+| dc_endpoint | at most 2 LSB | not measured: dc at ff_hot stopped with "timestep too small" at 4.85 us | | extracted array, dc |
+| mode_match | at most 1 LSB | 1 LSB (ss_cold) | 0 to 1 LSB | extracted array, modes |
+| comparator_offset, 30 samples | within 15 mV | 5.77 mV (tt sample 28) | -4.43 to +5.77 mV | schematic, comparator |
+| supply_fast | at most 250 uA | 112.8 uA (tt) | | schematic, synthesized control, current |
+| reference_current | reported | 9.39 uA (tt) | | schematic, current |
+| supply_slow (stretch) | at most 40 uA | 36.0 uA (tt) | | schematic, current_slow |
+| switch_stress (own) | margin at least 0 | +7.6 mV (ss_cold) | +7.6 to +26.8 mV | extracted array, stress |
+| sampling_thd (own) | at most -62.6 dBc | -70.4 dBc (ff_hot) | -71.5 to -70.4 dBc | extracted array, sampling |
+| comparator_systematic_offset (own) | within 3 mV | 0.012 mV (tt) | | schematic, comparator_char |
+| preamp_gain (own) | at least 8 | 8.62 (ff_hot) | 8.62 to 14.56 | schematic, comparator_char |
+| preamp_noise (own, estimate from .noise) | at most 300 uV | 158 uV (ff_hot) | 79 to 158 uV | schematic, comparator_char |
+| comparator_resolve (own) | at most 5 ns | 1.93 ns (ss_cold) | 0.60 to 1.93 ns | schematic, comparator_char |
+| array_endpoint | at most 2 LSB | 0.547 LSB (ff_hot) | 0.466 to 0.547 LSB | extracted, array |
+| array_top_share (own) | at most 15 % | 2.59 % (ff_hot) | 2.21 to 2.59 % | extracted, array |
+| rules_violations (own) | 0 | 0 | M5.e examined 1025 shapes, M4.e 1 | drawn GDS, rules |
+| model_agreement, sndr, dnl, missing_codes, logic and flow rows | | not built yet | | |
 
-transfer gave the codes 11, 160, 288, 416, 544, 672, 800, 928, 960, 992, 1012 and
-1022, and dc gave 12, 124, 292, 420, 612, 836, 996 and 1021 at all three corners,
-which are the ideal codes of their inputs. The front end (frontend bench, run with
-`signoff sim`) and its open budgets are listed in signoff/pending.
+signoff/cdac.toml ended SIGNOFF PASS (DRC, LVS, extraction, its rows and the
+planted layout fault). signoff/alpsar.toml ended SIGNOFF FAIL, because dc at
+ff_hot stopped in the solver, so dc_endpoint had no figure there; dc at tt and
+ss_cold ran. dc now runs at a relative tolerance of 1e-4 (doc/failures.rst), which
+was committed after that run and has not been through CI here. The crossings, the comparator mismatch at ss_cold and ff_hot and dc
+at 40 % duty are in doc/crossings.rst.
 
 ## Getting started
 
 The tools come with the machine image: ngspice with d_cosim and Icarus Verilog,
-xschem, Yosys, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and the
+xschem, Yosys, Magic, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and the
 sign-off command `signoff`, which the project needs and does not contain. On a
 fresh machine, one typical conversion run that prints its twelve codes:
 
@@ -81,21 +107,38 @@ The tests, the build and the whole sign-off, as CI runs them:
 bash .ci/run
 ```
 
-`make` alone builds the xschem netlists, the Icarus image of the control and the
-synthesized control into build/. `make test` runs pytest.
+`make` alone builds the xschem netlists, the Icarus image of the control, the
+synthesized control and the drawn array into build/. `make test` runs pytest.
+Runs outside CI are make targets whose results are recorded in doc/crossings.rst:
+`make crossings`, `make mismatch-corners` and `make duty-40`.
 
 ## Sign-off
 
 `signoff run signoff/alpsar.toml` judges the converter against the locked limits
-(signoff/alpsar.limits.toml) at tt, ss_cold and ff_hot. Its last line is the
+(signoff/alpsar.limits.toml) at tt, ss_cold and ff_hot, and `signoff run
+signoff/cdac.toml` judges the drawn array against its own
+(signoff/cdac.limits.toml). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, which CI prints. That list holds every row
 not met, with its figure, and every part not built yet.
 
 ## CI run times
 
-The clean-clone run of `.ci/run` took 37 minutes of wall time on 8 cores (176 CPU
-minutes) and ended SIGNOFF OPEN. Its spec check took 34 minutes and the planted
-fault about 3 minutes. pytest (403 tests) took 6 seconds. The longest single runs
-are modes at ss_cold (about 16 minutes), current_slow (19 minutes) and current
-(14 minutes), all within their 30 minute limits.
+The clean-clone run of `.ci/run` on commit 212e272 took 23.6 minutes of wall time
+on 8 cores, with 161 CPU minutes of user time, and the two configurations ran
+side by side. Each run's time, in wall seconds of its own core, as make check
+printed it:
+
+| Run | s | Run | s |
+|---|---|---|---|
+| modes ff_hot | 1142 | stress ss_cold | 451 |
+| modes tt | 1114 | stress tt | 450 |
+| current tt | 1074 | stress ff_hot | 406 |
+| modes ss_cold | 1027 | dc ff_hot (stopped) | 363 |
+| transfer tt | 836 | sampling, each corner | 181 to 195 |
+| current_slow tt (three runs side by side) | 807 | array, each corner | 35 to 44 |
+| dc tt | 537 | comparator, each of 30 samples | 10 to 17 |
+| dc ss_cold | 509 | comparator_char, each corner | 11 to 16 |
+
+Every run added up gives 161.0 minutes for alpsar and 2.5 for cdac. The planted
+preamp fault reran one 16 s run.
