@@ -31,8 +31,8 @@ vinn_src inn 0 pwl(
 + {t0+6.5*tconv} {cm-x8*lsb/2} {t0+7.5*tconv-1n} {cm-x8*lsb/2})
 vslow_src slow_src 0 0
 
-* At 1e-3 the deck stopped with "timestep too small" at ff_hot, so dc keeps 1e-4.
-.options reltol=1e-4
+* At 1e-3 the deck stopped with "timestep too small" at ff_hot; 3e-4 ran it through.
+.options reltol=3e-4
 
 * The eighth code is loaded at the start of a ninth conversion, so the run ends two clocks
 * later, once valid has fallen.

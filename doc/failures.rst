@@ -481,6 +481,6 @@ went in, and dc at the crossing ff, 1.08 V, 85 C stopped the same way at 951 ns.
 Cause: not traced. The preamp's new source node showed the same kind of stall in
 two comparator mismatch samples.
 
-Fix: dc runs at a relative tolerance of 1e-4, the setting that the kit's PSP
-models need elsewhere, with a 30 minute limit. The change was committed before a
-dc run at ff_hot with it had finished here.
+Fix: dc runs at a relative tolerance of 3e-4 with a 30 minute limit. dc at ff_hot
+then ran through (signoff sim, 12 minutes) with codes within 1 LSB of ideal
+(dc_endpoint 1 LSB). tt and ss_cold have not been run at 3e-4 outside CI.

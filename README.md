@@ -86,8 +86,9 @@ corner is given where a row runs at several.
 signoff/cdac.toml ended SIGNOFF PASS (DRC, LVS, extraction, its rows and the
 planted layout fault). signoff/alpsar.toml ended SIGNOFF FAIL, because dc at
 ff_hot stopped in the solver, so dc_endpoint had no figure there; dc at tt and
-ss_cold ran. dc now runs at a relative tolerance of 1e-4 (doc/failures.rst), which
-was committed after that run and has not been through CI here. The crossings, the comparator mismatch at ss_cold and ff_hot and dc
+ss_cold ran. dc now runs at a relative tolerance of 3e-4 (doc/failures.rst), which
+was committed after that run; dc at ff_hot then gave 1 LSB in a signoff sim run,
+and the whole CI has not been run on it here. The crossings, the comparator mismatch at ss_cold and ff_hot and dc
 at 40 % duty are in doc/crossings.rst.
 
 ## Getting started
