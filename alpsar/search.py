@@ -58,12 +58,14 @@ def overlap_sum(decisions):
     return np.minimum(code, FULL_SCALE)
 
 
-def convert(x, error=None, trace=None):
+def convert(x, error=None, trace=None, seen=None):
     """Convert x (LSB from mid-scale, a number or an array) and return (codes, decisions).
 
     error(k, threshold), if given, is the decision error of decision k (1 to 12)
-    in LSB, added to the threshold that the comparator sees. trace, a list,
-    receives the threshold of each decision.
+    in LSB, added to the threshold that the comparator sees. seen(k, array), if
+    given, returns that threshold from the array's states in place of the ideal
+    one (the behavioural model). trace, a list, receives the threshold of each
+    decision.
     """
     x = np.atleast_1d(np.asarray(x, dtype=float))
     array = Array(x.shape)
@@ -74,8 +76,10 @@ def convert(x, error=None, trace=None):
         threshold = array.threshold()
         if trace is not None:
             trace.append(threshold.copy())
-        seen = threshold + (error(k, threshold) if error else 0.0)
-        return (x > seen).astype(int)
+        compared = seen(k, array) if seen else threshold.astype(float)
+        if error:
+            compared = compared + error(k, threshold)
+        return (x > compared).astype(int)
 
     # COARSE STAGE
     for k, weight in zip((1, 2, 3), (256, 128, 64)):

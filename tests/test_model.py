@@ -1,0 +1,121 @@
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from alpsar.array import GROUP_UNITS
+from alpsar.model import (LSB, UNIT_SIGMA, Parameters, Settling, convert_model, fit_front_end,
+                          front_end_basis, ktc_noise_lsb, residue, slow_mode, with_unit_mismatch)
+from alpsar.search import ideal_code
+
+UNIT_FF = 2.2
+GRID = np.arange(-2100, 2101) / 4 + 0.125  # quarter-LSB grid, off the transitions
+
+
+def ideal(**changes):
+    quiet = Parameters(group_ff=UNIT_FF * np.array(GROUP_UNITS, float), top_ff=0.0,
+                       msb=Settling(0.0, 1e-3), lsb=Settling(0.0, 1e-3), preamp_tau_ns=1e-3,
+                       comparator_noise_uv=0.0, temperature_c=-273.15)
+    return replace(quiet, **changes)
+
+
+def wrong_codes(p, x=GRID, **options):
+    return int(np.sum(convert_model(p, x, **options) != ideal_code(x)))
+
+
+def test_ideal_model_gives_every_code():
+    assert wrong_codes(ideal()) == 0
+
+
+@pytest.mark.parametrize("error", range(-32, 33))
+def test_coarse_errors_up_to_32_are_corrected(error):
+    assert wrong_codes(ideal(), error=lambda k, threshold: error if k <= 4 else 0) == 0
+
+
+@pytest.mark.parametrize("error", [-33, 33])
+def test_coarse_error_of_33_breaks_correction(error):
+    assert wrong_codes(ideal(), error=lambda k, threshold: error if k <= 4 else 0) > 0
+
+
+def test_top_plate_parasitic_leaves_codes():
+    assert wrong_codes(ideal(top_ff=400.0)) == 0
+
+
+def test_heavier_msb_moves_codes_by_its_error():
+    groups = UNIT_FF * np.array(GROUP_UNITS, float)
+    groups[:2] *= 1.01  # 2.56 LSB more at the MSB
+    codes = convert_model(ideal(group_ff=groups, group_ff_n=groups), GRID)
+    error = codes - ideal_code(GRID)
+    assert 2 <= np.max(np.abs(error)) <= 4
+
+
+def test_residue_without_preamp_is_the_exponential():
+    settling = Settling(delay_ns=5.0, tau_ns=3.0)
+    assert residue(2.0, settling, 1e-6) == pytest.approx(1.0)
+    assert residue(11.0, settling, 1e-6) == pytest.approx(np.exp(-2), rel=1e-4)
+
+
+def test_preamp_lag_adds_to_the_residue():
+    settling = Settling(delay_ns=0.0, tau_ns=3.0)
+    alone, lagged = residue(12.0, settling, 1e-6), residue(12.0, settling, 1.5)
+    assert lagged == pytest.approx((3 * np.exp(-4) - 1.5 * np.exp(-8)) / 1.5, rel=1e-6)
+    assert lagged > alone
+
+
+def test_slow_msb_breaks_only_past_the_redundancy():
+    # The carry after D8 moves capacitors 128 and 64 in the middle stage, whose
+    # redundancy is 4 LSB: capacitor 128 leaves 0.3 LSB at an MSB tau of 4 ns (3.4 ns
+    # for 128), and 5 LSB at twice that.
+    assert wrong_codes(ideal(msb=Settling(5.0, 4.0), lsb=Settling(5.0, 1.0))) == 0
+    assert wrong_codes(ideal(msb=Settling(5.0, 8.0), lsb=Settling(5.0, 1.0))) > 0
+
+
+def test_slow_mode_has_time_to_settle():
+    slow_array = ideal(msb=Settling(5.0, 14.4), lsb=Settling(5.0, 1.0))
+    assert wrong_codes(slow_mode(slow_array, preamp_tau_ns=8.0, comparator_noise_uv=0.0)) == 0
+
+
+def test_ktc_noise_of_two_arrays():
+    p = ideal(temperature_c=26.85, group_ff=np.array(GROUP_UNITS, float) * 2250 / 1024)
+    expected = np.sqrt(2 * 1.380649e-23 * 300 / 2.25e-12) / LSB
+    assert ktc_noise_lsb(p) == pytest.approx(expected, rel=1e-3)
+
+
+def test_comparator_noise_spreads_codes_at_a_transition():
+    p = ideal(comparator_noise_uv=LSB * 1e6)  # 1 LSB rms
+    codes = convert_model(p, np.full(4000, 0.0), seed=3)
+    assert 0.5 < np.std(codes) < 1.5
+    assert set(np.unique(codes)) >= {510, 511, 512}
+
+
+def test_noise_draws_follow_the_seed():
+    p = ideal(comparator_noise_uv=1000.0)
+    first, again = convert_model(p, GRID, seed=5), convert_model(p, GRID, seed=5)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, convert_model(p, GRID, seed=6))
+
+
+def test_front_end_fit_recovers_its_terms():
+    phase = 2 * np.pi * np.arange(11) * 2 / 11 + 0.3
+    x, slope = 512 * np.sin(phase), 512 * np.cos(phase)
+    known = np.array([0.4, -1.2, 3.0, 0.2, 0.5, -0.7])
+    assert fit_front_end(x, slope, x + known @ front_end_basis(x, slope)) == pytest.approx(known, abs=1e-9)
+
+
+def test_front_end_fit_needs_enough_samples():
+    with pytest.raises(ValueError):
+        fit_front_end(np.arange(6.0), np.arange(6.0), np.arange(6.0))
+
+
+def test_unit_mismatch_has_the_kit_sigma():
+    p = ideal()
+    ratios = np.array([with_unit_mismatch(p, seed).group_ff[0] / p.group_ff[0] for seed in range(200)])
+    assert np.std(ratios) == pytest.approx(UNIT_SIGMA / np.sqrt(256), rel=0.15)
+    assert np.array_equal(with_unit_mismatch(p, 4).group_ff, with_unit_mismatch(p, 4).group_ff)
+
+
+def test_bad_parameters_fail():
+    with pytest.raises(ValueError):
+        ideal(group_ff=np.ones(19))
+    with pytest.raises(ValueError):
+        ideal(msb=Settling(0.0, 0.0))
