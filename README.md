@@ -123,6 +123,11 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, which CI prints. That list holds every row
 not met, with its figure, and every part not built yet.
 
+The logic bench (benches/logic_tb.sv, Icarus) runs the control's RTL against a model of the array and
+comparator, with every code in both modes, injected decision errors, and a mode change and a reset in
+every slot. The reset test (benches/reset_tb.sv) starts the synthesized netlist of kit cells, and the RTL,
+from unknown nets and counts every output bit left unknown from the reset on.
+
 ## CI run times
 
 The clean-clone run of `.ci/run` on commit 212e272 took 23.6 minutes of wall time
