@@ -211,27 +211,33 @@ def slow_mode(p, preamp_tau_ns, comparator_noise_uv):
 
 # PARAMETERS FROM BLOCK SIMULATIONS
 
-def comparator_noise_uv(preamp, latch_uv):
-    """Comparator noise at its input: the preamp's, and the latch's divided by the preamp's gain."""
-    return float(np.hypot(preamp["noise_uv"], latch_uv / preamp["gain"]))
+def comparator_figures(preamp, latch, mode):
+    """(preamp time constant in ns, comparator noise in uV) of one mode from the preamp and latch runs.
+
+    The latch's noise is divided by the preamp's gain and added to the preamp's
+    own, both referred to the comparator's input.
+    """
+    gain = preamp[f"{mode}_gain_v_per_v"]
+    tau = 1e3 / (2 * np.pi * preamp[f"{mode}_bandwidth_mhz"])
+    noise = np.hypot(preamp[f"{mode}_noise_1k_10g_uv"], latch[f"{mode}_noise_estimate_integration_uv"] / gain)
+    return tau, float(noise)
 
 
-def from_blocks(array, settling, temperature_c, preamp=None, latch_uv=0.0, array_n=None, front_end=None):
-    """Fast-mode parameters from the block runs of one corner.
+def from_blocks(array, settling, temperature_c, preamp=None, latch=None, array_n=None, front_end=None):
+    """Fast-mode parameters from the block runs of one corner (alpsar.blocks).
 
     array (and array_n for the n side) hold group_ff and top_ff, settling the
-    MSB and LSB half groups' delay and tau, preamp the fast mode's gain,
-    bandwidth_mhz and noise_uv. Without preamp the comparator is noiseless and
-    follows at once; without front_end the input is held as applied.
+    MSB and LSB half groups' delay and tau. Without the preamp and latch runs the
+    comparator is noiseless and follows at once, and without front_end the input
+    is held as applied.
     """
     other = array_n or array
+    tau, noise = comparator_figures(preamp, latch, "fast") if preamp else (1e-3, 0.0)
     p = Parameters(group_ff=array["group_ff"], top_ff=array["top_ff"],
                    group_ff_n=other["group_ff"], top_ff_n=other["top_ff"],
                    msb=Settling(settling["msb_delay_ns"], settling["msb_tau_ns"]),
                    lsb=Settling(settling["lsb_delay_ns"], settling["lsb_tau_ns"]),
-                   preamp_tau_ns=1e3 / (2 * np.pi * preamp["bandwidth_mhz"]) if preamp else 1e-3,
-                   comparator_noise_uv=comparator_noise_uv(preamp, latch_uv) if preamp else 0.0,
-                   temperature_c=temperature_c)
+                   preamp_tau_ns=tau, comparator_noise_uv=noise, temperature_c=temperature_c)
     if front_end is not None:
         p = replace(p, front_end=np.asarray(front_end["coefficients"]), front_end_mhz=front_end["mhz"])
     return p
