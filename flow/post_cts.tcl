@@ -1,0 +1,5 @@
+# The stock step repairs before the SDC sees the tree, so it is read again here.
+set ::clock_tree_built 1
+source $::env(CONTROL_SDC)
+repair_timing_helper
+detailed_placement
