@@ -15,7 +15,7 @@ CORES ?= $(shell nproc)
 CROSSINGS ?= alpsar:comparator_char alpsar:stress alpsar:dc
 CROSSING_JOBS ?= 3
 
-.PHONY: all netlists rtl synth layout placement test check crossings mismatch-corners duty-40 demo clean
+.PHONY: all netlists rtl synth layout placement flow control-layout test check crossings mismatch-corners duty-40 demo clean
 
 all: netlists rtl synth layout
 
@@ -59,6 +59,20 @@ build/layout/cdac.gds: layout/cdac.tcl
 # Placement picture of the drawn array, committed under doc/
 placement: build/layout/cdac.gds
 	$(PYTHON) doc/cdac_placement.py build/layout/cdac.gds doc/cdac_placement.png
+
+# CONTROL THROUGH THE STOCK FLOW
+# The flow works in build/flow; the sign-off bench runs the same script in its own folder.
+CONTROL_GDS := build/flow/results/ihp-sg13g2/sar_ctrl/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/run.py
+
+$(CONTROL_GDS): $(RTL) $(wildcard flow/*)
+	$(PYTHON) flow/run.py
+
+# Picture of the routed control, committed under doc/
+control-layout: $(CONTROL_GDS)
+	$(PYTHON) doc/control_layout.py $(CONTROL_GDS) doc/control_layout.png
 
 # TESTS AND SIGN-OFF
 test: all
