@@ -156,8 +156,9 @@ names the test or run that covers it, or says that the part is not built yet.
        The array's rows ask for no violation and at least one shape in M4.e and
        M5.e.
      - The rules bench in signoff/cdac.toml (rows rules_violations,
-       rules_m4_examined, rules_m5_examined) and tests/test_rules.py. The routed
-       control is not built yet.
+       rules_m4_examined, rules_m5_examined), tests/test_rules.py, and the flow
+       bench in signoff/alpsar.toml, whose rows ask for at least one shape in
+       LU.b, M1.e and M5.e on the routed control.
    * - R16
      - If every bench that runs the model first made every parameter run, the
        repeats in model, dc and the mismatch samples would cost 90 to over 500

@@ -484,3 +484,20 @@ two comparator mismatch samples.
 Fix: dc runs at a relative tolerance of 3e-4 with a 30 minute limit. dc at ff_hot
 then ran through (signoff sim, 12 minutes) with codes within 1 LSB of ideal
 (dc_endpoint 1 LSB). tt and ss_cold have not been run at 3e-4 outside CI.
+
+Slot clock root over the fanout limit
+-------------------------------------
+
+The first run of the control through the stock flow, with a buffer distance of
+100 um for the clock tree, routed clean and met both slacks, but our own timing run
+on the final database found the root buffer of the slot clock driving 16 buffers
+against the Liberty fanout limit of 8 (report_check_types at both corners).
+
+Cause: the cluster size of 8 bounds only the leaves. The core is about 137 um wide,
+so a buffer distance of 100 um put no level between the root below slot_gate and
+its 16 leaf buffers of four registers each.
+
+Fix: flow/config.mk sets CTS_BUF_DISTANCE to 50 um. The slot clock tree then has
+three levels of four, and the largest fanout on either clock tree is 7. The flow
+bench prints the largest fanout of every net of the routed control (row
+control_fanout, at most 8) and that of each clock tree.

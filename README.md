@@ -56,6 +56,22 @@ GDS (`make placement`).
 
 ![Placement of the half groups](doc/cdac_placement.png)
 
+The control goes through the kit's stock OpenROAD flow (`make flow`), from
+synthesis to routing, with flow/config.mk and the constraints in
+flow/sar_ctrl.sdc. The SDC holds the 20 MHz clock with a 40 % high phase, which
+bounds the half-clock paths into the negedge phase flops and the comparator clock
+gate, and asks every output to follow its clock edge within 5 ns. The flow repairs
+at the slow and fast corners. flow/run.py then times the final database with
+OpenSTA, one corner a run with a 5 % derate, also at 40 MHz at the slow corner,
+and measures the routed GDS with layout/rules.py. The clock tree buffers the 64
+registers behind the slot clock gate in three levels of four. The flow's synthesis
+maps the control to 375 cells, and the routed block holds 487 with its port,
+fanout, hold and clock buffers. The bench flow in signoff/alpsar.toml runs the
+same script in its own folder, in about 3 minutes on one core. The picture is
+drawn from the routed GDS by `make control-layout`.
+
+![Routed control](doc/control_layout.png)
+
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit 212e272
