@@ -15,7 +15,7 @@ CORES ?= $(shell nproc)
 CROSSINGS ?= alpsar:comparator_char alpsar:stress alpsar:dc
 CROSSING_JOBS ?= 3
 
-.PHONY: all netlists rtl synth layout placement flow control-layout test check crossings mismatch-corners duty-40 demo clean
+.PHONY: all netlists rtl synth layout placement plots flow control-layout test check crossings mismatch-corners duty-40 demo clean
 
 all: netlists rtl synth layout
 
@@ -74,6 +74,10 @@ $(CONTROL_GDS): $(RTL) $(wildcard flow/*)
 control-layout: $(CONTROL_GDS)
 	$(PYTHON) doc/control_layout.py $(CONTROL_GDS) doc/control_layout.png
 
+# Datasheet plots from the last sign-off run, committed under doc/
+plots:
+	$(PYTHON) doc/datasheet_plots.py build/signoff/alpsar doc
+
 # TESTS AND SIGN-OFF
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -105,7 +109,7 @@ duty-40: all
 	$(PYTHON) doc/crossings.py duty
 
 demo: all
-	signoff sim signoff/alpsar.toml transfer --corner tt
+	signoff sim signoff/alpsar.toml demo --corner tt
 
 clean:
 	rm -rf build

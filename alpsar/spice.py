@@ -49,3 +49,19 @@ def run_ngspice(deck, log_name, errors):
     if done.returncode != 0 or found:
         raise SystemExit(f"ngspice failed ({found[0] if found else f'exit {done.returncode}'}), see {log}")
     return text, time.monotonic() - started
+
+
+def expand_deck(root, path, folder):
+    """A deck of the project with $ROOT filled in and its project includes inlined, title dropped.
+
+    A command bench writes its own title and includes signoff's header and
+    netlist ahead of this text. Every d_cosim image is linked into folder.
+    """
+    lines = []
+    for line in (Path(root) / path).read_text().replace("$ROOT", str(root)).splitlines()[1:]:
+        words = line.split()
+        if words[:1] == [".include"] and len(words) == 2 and words[1].startswith(str(root)):
+            lines += [f"* {words[1]}", Path(words[1]).read_text().replace("$ROOT", str(root))]
+        else:
+            lines.append(line)
+    return link_cosim_images("\n".join(lines) + "\n", folder)

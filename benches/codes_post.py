@@ -1,4 +1,4 @@
-"""Figures of a converter record: endpoint error (transfer, dc) or mode difference (modes)."""
+"""Figures of a converter record: endpoint error (transfer), mode difference (modes) or codes alone (demo)."""
 
 import os
 import sys
@@ -48,6 +48,8 @@ def main():
         print(f"code_{k} = {code}")
     print(f"conversions = {len(codes)}")
     print(f"ideal_err_lsb = {max(abs(code - int(ideal_code(x))) for x, code in zip(inputs, codes))}")
+    if bench == "demo":
+        return
     figure = {"transfer": "transfer_err_lsb", "dc": "endpoint_err_lsb"}[bench]
     print(f"{figure} = {endpoint_error(inputs, codes):.3f}")
 

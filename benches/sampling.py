@@ -227,36 +227,32 @@ def overdrive(columns, starts):
     return np.interp(starts, time, columns["gate"]) - np.interp(starts, time, columns["vinp"])
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
+def measure(folder, header, netlist, vdd):
+    """Figures of the sampling run, and its samples against the source at each edge.
 
-    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-    run_ngspice(deck, "sampling.log", LOG_ERROR)
-    cpu = os.times().children_user + os.times().children_system
-    print(f"ngspice took {cpu:.0f} s of CPU at {corner}", file=sys.stderr)
+    Returns (figures, source, slope, samples): the source in LSB at the nominal
+    edges, its slope in LSB per ns, and the held samples in LSB.
+    """
+    deck = write_deck(folder, header, netlist, vdd)
+    _, seconds = run_ngspice(deck, "sampling.log", LOG_ERROR)
 
     columns = read_wrdata(folder / "sampling.txt", NAMES)
     starts = sample_edges(columns, vdd)
     delays = switch_delays(columns, starts)
     samples, gain = read_samples(columns, starts, thresholds())
-    figures = dynamic_figures(samples, CYCLES / COUNT)
+    dynamic = dynamic_figures(samples, CYCLES / COUNT)
     drive = overdrive(columns, starts)
 
-    print(f"sampling_gain = {gain:.5f}")
-    print(f"sampling_amplitude_lsb = {figures['amplitude']:.3f}")
-    print(f"sampling_sndr_db = {figures['sndr_db']:.2f}")
-    print(f"sampling_thd_db = {figures['thd_db']:.2f}")
-    print(f"sampling_sfdr_db = {figures['sfdr_db']:.2f}")
-    print(f"sampling_delay_ns = {1e9 * np.mean(delays):.4f}")
-    print(f"sampling_overdrive_min_v = {np.min(drive):.4f}")
-    print(f"sampling_overdrive_max_v = {np.max(drive):.4f}")
-    print(f"sampling_cpu_s = {cpu:.0f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError, OSError) as error:
-        raise SystemExit(f"sampling: {error}")
+    figures = {"sampling_gain": gain,
+               "sampling_amplitude_lsb": dynamic["amplitude"],
+               "sampling_sndr_db": dynamic["sndr_db"],
+               "sampling_thd_db": dynamic["thd_db"],
+               "sampling_sfdr_db": dynamic["sfdr_db"],
+               "sampling_delay_ns": 1e9 * np.mean(delays),
+               "sampling_overdrive_min_v": np.min(drive),
+               "sampling_overdrive_max_v": np.max(drive),
+               "sampling_seconds": seconds}
+    times = edge_times()
+    phase = 2 * np.pi * FREQUENCY * times + np.radians(PHASE)
+    slope = AMPLITUDE * 2 * np.pi * FREQUENCY * 1e-9 * np.cos(phase)
+    return figures, source(times), slope, samples
