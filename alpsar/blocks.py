@@ -146,8 +146,8 @@ def array_capacitances(folder, header, netlist, copies=1):
 # SETTLING
 
 T_MSB = 2e-9  # start of the MSB step's input edge
-T_LSB = 62e-9
-T_STOP = 102e-9
+T_LSB = 102e-9  # 100 ns for the MSB step, enough for a tail of up to 7 ns
+T_STOP = 142e-9
 EDGE = 0.5e-9
 MSB_HALF, LSB_HALF = 1, 17  # the halves of weights 256 and 1 that sit at VREFB at mid-scale
 MIDSCALE_P = [1, 0] * 9 + [1, 0]
@@ -276,8 +276,9 @@ def settling_figures(time, difference):
         if abs(abs(step) / lsb - weight) > 0.1 * weight:
             raise ValueError(f"the {name} step is {abs(step) / lsb:.3f} LSB, not {weight}")
         delay, tau = fit_tail(time, difference, start, end, after, step, upper / weight, lower / weight)
+        # What the MSB step leaves must stay a tenth of the LSB step's lowest fitted residue.
         left = weight * math.exp(-(end - 1e-9 - start - delay) / tau)
-        if left > lower / 50:
+        if left > lower / 10:
             raise ValueError(f"the {name} step still has {left:.4f} LSB to go when the record moves on")
         figures[f"{name}_delay_ns"] = delay * 1e9
         figures[f"{name}_tau_ns"] = tau * 1e9

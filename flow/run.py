@@ -109,7 +109,7 @@ def run(command, log, env=None):
 
 
 def main():
-    flow_home = os.environ.get("FLOW_HOME")
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME holds no flow")
     work = Path(os.environ["SIGNOFF_DIR"]) / "orfs" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from alpsar.array import GROUP_UNITS
-from alpsar.model import (LSB, UNIT_SIGMA, Parameters, Settling, convert_model, fit_front_end,
+from alpsar.model import (LSB, UNIT_SIGMA, Parameters, Settling, comparator_figures, convert_model, fit_front_end, from_blocks,
                           front_end_basis, ktc_noise_lsb, residue, slow_mode, with_unit_mismatch)
 from alpsar.search import ideal_code
 
@@ -119,3 +119,38 @@ def test_bad_parameters_fail():
         ideal(group_ff=np.ones(19))
     with pytest.raises(ValueError):
         ideal(msb=Settling(0.0, 0.0))
+
+
+def block_figures():
+    array = {"group_ff": list(UNIT_FF * np.array(GROUP_UNITS, float)), "top_ff": 60.0}
+    settling = {"msb_delay_ns": -3.0, "msb_tau_ns": 2.4, "lsb_delay_ns": 2.3, "lsb_tau_ns": 2.1}
+    preamp = {"fast_gain_v_per_v": 10.0, "fast_bandwidth_mhz": 150.0, "fast_noise_1k_10g_uv": 120.0,
+              "slow_gain_v_per_v": 12.0, "slow_bandwidth_mhz": 18.0, "slow_noise_1k_10g_uv": 90.0}
+    latch = {"fast_noise_estimate_integration_uv": 500.0, "slow_noise_estimate_integration_uv": 600.0}
+    return array, settling, preamp, latch
+
+
+def test_parameters_from_the_block_runs():
+    array, settling, preamp, latch = block_figures()
+    p = from_blocks(array, settling, 27.0, preamp, latch)
+    assert p.preamp_tau_ns == pytest.approx(1e3 / (2 * np.pi * 150.0))
+    assert p.comparator_noise_uv == pytest.approx(130.0)  # 120 and 500 / 10
+    assert p.msb.delay_ns == -3.0 and p.lsb.tau_ns == 2.1
+    assert p.top_ff_n == 60.0
+    tau, noise = comparator_figures(preamp, latch, "slow")
+    assert tau == pytest.approx(1e3 / (2 * np.pi * 18.0))
+    assert noise == pytest.approx(np.hypot(90.0, 50.0))
+
+
+def test_parameters_without_the_comparator_runs_are_quiet():
+    array, settling, _, _ = block_figures()
+    p = from_blocks(array, settling, 27.0)
+    assert p.comparator_noise_uv == 0.0
+    assert wrong_codes(replace(p, temperature_c=-273.15)) == 0
+
+
+def test_missing_block_figure_fails():
+    array, settling, preamp, latch = block_figures()
+    del settling["lsb_tau_ns"]
+    with pytest.raises(KeyError):
+        from_blocks(array, settling, 27.0, preamp, latch)

@@ -111,8 +111,10 @@ at 40 % duty are in doc/crossings.rst.
 
 The tools come with the machine image: ngspice with d_cosim and Icarus Verilog,
 xschem, Yosys, Magic, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and the
-sign-off command `signoff`, which the project needs and does not contain. On a
-fresh machine, one typical conversion run that prints its twelve codes:
+sign-off command `signoff`, which the project needs and does not contain, and the
+kit's OpenROAD flow under FLOW_HOME (default /opt/orfs/flow). On a fresh machine,
+a short typical run of the whole converter on transistors, two conversions that
+take under 3 minutes and print their codes:
 
 ```
 bash .ci/setup && make demo
@@ -125,7 +127,9 @@ bash .ci/run
 ```
 
 `make` alone builds the xschem netlists, the Icarus image of the control, the
-synthesized control and the drawn array into build/. `make test` runs pytest.
+synthesized control and the drawn array into build/. `make test` runs pytest, and
+`make plots` draws the datasheet's plots (doc/datasheet.rst) from the last sign-off
+run.
 Runs outside CI are make targets whose results are recorded in doc/crossings.rst:
 `make crossings`, `make mismatch-corners` and `make duty-40`.
 
