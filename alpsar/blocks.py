@@ -146,8 +146,8 @@ def array_capacitances(folder, header, netlist, copies=1):
 # SETTLING
 
 T_MSB = 2e-9  # start of the MSB step's input edge
-T_LSB = 102e-9  # 100 ns for the MSB step, enough for a tail of up to 7 ns
-T_STOP = 142e-9
+T_LSB = 182e-9  # 180 ns for the MSB step, enough for a tail of up to 12 ns
+T_STOP = 222e-9
 EDGE = 0.5e-9
 MSB_HALF, LSB_HALF = 1, 17  # the halves of weights 256 and 1 that sit at VREFB at mid-scale
 MIDSCALE_P = [1, 0] * 9 + [1, 0]
@@ -156,7 +156,7 @@ CORE_PINS = " ".join([f"dacp{bit}" for bit in range(GROUPS)] + [f"dacn{bit}" for
 MSB_WINDOW = (4, 0.05)  # fit window, LSB of residue
 LSB_WINDOW = (0.5, 0.05)
 RESIDUE_TIMES = (20e-9, 25e-9)
-TAIL_MISS = 0.25  # largest log error of the fit inside its window
+TAIL_MISS = 0.4  # largest log error of the fit inside its window, 49 %
 
 # An LSB step is about 1.5 mV on the top-plate difference, and 1 % of it must be
 # resolved. Against these tolerances the tails moved by up to 0.016 LSB at reltol 1e-4,

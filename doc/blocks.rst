@@ -46,8 +46,8 @@ made.
 
 - At 2 ns the VREFB half of weight 256 (b1) rises to VREFT on the p side, and
   its partner falls on the n side.
-- At 102 ns the VREFB half of weight 1 (b17) does the same.
-- The run ends at 142 ns.
+- At 182 ns the VREFB half of weight 1 (b17) does the same.
+- The run ends at 222 ns.
 
 Times count from the middle of the driver input's edge. The residue of a step
 is its final value less the top-plate difference, in LSB of the attenuated
@@ -56,13 +56,14 @@ The fit window opens once the residue stays below 4 LSB for the MSB (0.5 LSB
 for the LSB, after the kick of the driver's edge) and closes at 0.05 LSB. In it
 the log of the residue is fitted by a line, so that the residue is
 step * exp(-(t - delay) / tau). The fit fails if it misses a point in its
-window by more than 28 %, or if the fitted residue is still above 0.005 LSB
-when the record moves on. The 100 ns of the MSB step leave room for a tail of up
-to about 7 ns. The attenuation is the MSB step over its ideal
+window by more than 49 % (a driver that slews into its tail bends the top
+of the window by about a third), or if the fitted residue is still above 0.005 LSB
+when the record moves on. The 180 ns of the MSB step leave room for a tail of up
+to about 12 ns. The attenuation is the MSB step over its ideal
 0.4 V, and the LSB step is given in LSB of that attenuated step.
 
 The figures below were measured with the LSB step at 62 ns and the run ending at
-102 ns, before the MSB step was given 100 ns. The run uses reltol 1e-5 and vntol
+102 ns, before the MSB step was given 180 ns. The run uses reltol 1e-5 and vntol
 0.1 uV. At tt the tails moved against these
 by at most 0.016 LSB at reltol 1e-4, 0.009 LSB at 3e-5, and 0.001 LSB at 1e-5
 with vntol at 1 uV. At ss_cold the MSB step takes 10 ns to come within 4 LSB,

@@ -65,8 +65,10 @@ names the test or run that covers it, or says that the part is not built yet.
      - minor
      - The comparator's 300 uV counts as 345 uV at the input, and the array and
        preamp share the first half clock.
-     - model (not built yet); dc at ss_cold with 40 % clock duty (make duty-40,
-       recorded in doc/crossings.rst)
+     - The model bench, whose comparator noise is referred to the input through
+       the extracted attenuation and whose settling residues include the preamp's
+       lag; dc at ss_cold with 40 % clock duty (make duty-40, recorded in
+       doc/crossings.rst)
    * - R8
      - Top-plate switches that close with the input switches at mid-slot 0 let a
        floating top plate, lifted to about 1.25 V by the precharge after a
@@ -102,8 +104,9 @@ names the test or run that covers it, or says that the part is not built yet.
        control's edges and reads each sample near balance, as the last decisions
        of a conversion do (doc/failures.rst says why a read at mid-scale would
        measure the preamp's gate charge instead).
-     - The project's own row sampling_thd (sampling at every corner, at most
-       -62.6 dBc) and the sampling bench at the crossings
+     - The project's own row sampling_thd (the model bench's sampling run at every
+       corner, at most -62.6 dBc), the sampling bench at the crossings, and the
+       model, which takes the front end's sampled error from the same run
    * - R11
      - A clean-clone CI run took 42 minutes against the 30 minute aim, and
        current_slow, with three runs in sequence, started late and set the wall
@@ -164,6 +167,8 @@ names the test or run that covers it, or says that the part is not built yet.
        repeats in model, dc and the mismatch samples would cost 90 to over 500
        CPU minutes.
      - serious (CI)
-     - Each bench will simulate only what its own figure depends on, and only the
-       model bench makes the sampling run.
-     - The model is not built yet
+     - Each bench simulates only what its own figure depends on. Only the model
+       bench makes the sampling run, each mismatch sample runs the array's
+       capacitances and the settling alone, and dc adds the array, settling,
+       preamp and latch runs to its converter run.
+     - CI run times in the README

@@ -145,7 +145,7 @@ def test_other_time_constants_are_told_from_3_ns(tau):
 
 
 def test_a_step_not_settled_before_the_next_fails():
-    time, difference = settling_record(tau=12e-9)
+    time, difference = settling_record(tau=20e-9)
     with pytest.raises(ValueError, match="still has|one exponential"):
         blocks.settling_figures(time, difference)
 

@@ -72,6 +72,30 @@ drawn from the routed GDS by `make control-layout`.
 
 ![Routed control](doc/control_layout.png)
 
+## Model
+
+alpsar/model.py models one conversion as the circuit makes it. The input is held
+with the front end's sampled error and the kT/C of both top plates. The
+comparator then sees, at each strobe, the threshold that the half groups' own
+capacitances give (top-plate parasitic included), less the residue of every
+past move, and adds its offset and noise. The search, the carry and all-ones
+rules, the overlap addition and the clamp are those of the search reference
+(alpsar/search.py) that the control is checked against. A move's residue is a
+dead time and one time constant, interpolated in the logarithm of the weight
+between the MSB and LSB half groups, filtered by the preamp's bandwidth.
+
+Every bench that runs the model first simulates the blocks that its own figure
+needs, at its own corner (alpsar/blocks.py, methods in doc/blocks.rst):
+
+| Bench | Block runs | Record |
+|---|---|---|
+| model | the front end's sampling run (11 samples of a full-scale sine, extracted array), the arrays' capacitances, MSB and LSB settling, the preamp in both modes and the latch | 4096 samples at 600.3 kHz, fast and slow mode, one fixed draw of unit mismatch |
+| mismatch | both arrays' capacitances in one run under the kit's mismatch, MSB and LSB settling | sine histogram of 655,360 samples, 0.1 LSB of DNL resolution |
+| dc | its converter run on transistors, then the arrays, settling, preamp and latch | the same eight inputs, code by code |
+
+The code density (alpsar/density.py), the sine fit (alpsar/sinefit.py) and the
+code files that both read (alpsar/codes.py) are product code with tests.
+
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit 212e272
