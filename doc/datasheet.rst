@@ -217,15 +217,15 @@ array, or from the schematic alone.
      - model
    * - DNL, worst of 10 mismatch samples (mismatch)
      - at most 0.9 LSB
-     - DNL_TT
-     - DNL_SS
-     - DNL_FF
+     - 0.578 LSB
+     - 0.541 LSB
+     - 0.625 LSB
      - model, kit mismatch of the extracted array
    * - INL, worst of 10 mismatch samples (mismatch)
      -
-     - INL_TT
-     - INL_SS
-     - INL_FF
+     - 0.676 LSB
+     - 0.647 LSB
+     - 0.717 LSB
      - model
    * - Missing codes (mismatch)
      - none
@@ -235,21 +235,21 @@ array, or from the schematic alone.
      - model
    * - Static error after an endpoint fit, eight inputs (dc)
      - at most 2 LSB
-     - DC_TT
-     - DC_SS
-     - DC_FF
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
      - transistors, extracted array
    * - Model against transistors, eight codes (dc)
      - at most 1 LSB
-     - MD_TT
-     - MD_SS
-     - MD_FF
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
      - model and transistors
    * - Slow against fast codes, four inputs (modes)
      - at most 1 LSB
-     - MODES_TT
-     - MODES_SS
-     - MODES_FF
+     - 0 LSB
+     - 1 LSB
+     - 0 LSB
      - transistors, extracted array
    * - Sampling distortion, harmonics 2 to 5 (model bench's sampling run)
      - at most -62.6 dB
@@ -289,13 +289,16 @@ array, or from the schematic alone.
      - schematic
    * - Array settling time constant, MSB / LSB half group (model bench)
      -
-     - 2.36 / 2.15 ns
-     - 2.61 / 2.27 ns
-     - 2.08 / 1.98 ns
+     - 2.28 / 2.16 ns
+     - 2.51 / 2.33 ns
+     - 2.02 / 1.99 ns
      - transistors, extracted array
 
-The comparator offset without trim stayed within SAMPLES_OFFSET in 30
-mismatch samples at tt (comparator, schematic), against 15 mV.
+The comparator offset without trim stayed within -4.43 to +5.77 mV in 30
+mismatch samples at tt (comparator, schematic), against 15 mV. The static error
+of the dc row is in LSB after the endpoint fit. Its one-LSB errors and the model's
+one-LSB difference both come from the input at 484.5 LSB, which the transistors
+convert to 995 and the model to the ideal 996.
 
 The model takes its parameters at each corner from block simulations that the
 same bench makes: the capacitances of the extracted arrays, the settling of an
@@ -318,15 +321,15 @@ Supply and reference currents
      - Slow
      - Source
    * - Supply, analog blocks, bias and control
-     - SUPPLY_FAST
-     - SUPPLY_SLOW
+     - 112.8 uA
+     - 36.0 uA
      - transistors (current, current_slow)
    * - Limit
      - 250 uA
      - 40 uA (stretch)
      -
    * - References
-     - REF_FAST
+     - 9.39 uA
      - not simulated
      - transistors (current)
 
@@ -378,3 +381,7 @@ open in signoff/pending, each with its figure:
 - At the crossing ss, 1.08 V, 85 C with wcs passives one switch device sees
   6.7 mV more than the corner's VDD + 0.1 V.
 - The preamp's slow tail carries 4.66 to 6.27 uA for a 5 uA copy.
+- At ss_cold the first move after the drivers take the array slews for about
+  8 ns before it settles with a time constant near 3 ns, the plan's figure. The
+  redundant first decisions absorb what is left.
+- The routed control holds 487 kit cells against the plan's 400.

@@ -80,7 +80,7 @@ def dc_codes(run, output):
         model = np.array([int(line["model_code"]) for line in lines]) - ideal
         axes.plot(x + 512 + shift, codes, "o", label=f"transistors {corner}")
         axes.plot(x + 512 + shift, model, "x", label=f"model {corner}")
-    axes.set(xlabel="Input (LSB from the bottom of the range)", ylabel="Code less ideal (LSB)",
+    axes.set(xlabel="Input (LSB from the bottom of the range, corners 6 LSB apart)", ylabel="Code less ideal (LSB)",
              ylim=(-2.5, 2.5), title="dc inputs, transistors (extracted array) and model")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=3)

@@ -98,38 +98,61 @@ code files that both read (alpsar/codes.py) are product code with tests.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 212e272
+The figures below come from the clean-clone run of `.ci/run` on commit 6e9a0fb
 (signoff run on both configurations). The array is extracted in every converter
-bench and in the array bench; the other blocks are their schematics. The worst
-corner is given where a row runs at several.
+bench, in the model's block runs and in the array bench, and the other blocks are
+their schematics (signoff's table says "on the schematic" for every row of the
+models configuration). The worst corner is given where a row runs at several.
+doc/datasheet.rst gives the figures corner by corner.
 
-| Row | Limit | Worst (corner) | Range | Source and run |
+| Row | Limit | Worst (where) | Range | Source and bench |
 |---|---|---|---|---|
-| transfer_typical | at most 2 LSB | 0 LSB (tt) | | extracted array, transfer |
-| dc_endpoint | at most 2 LSB | not measured: dc at ff_hot stopped with "timestep too small" at 4.85 us | | extracted array, dc |
-| mode_match | at most 1 LSB | 1 LSB (ss_cold) | 0 to 1 LSB | extracted array, modes |
+| dc_endpoint | at most 2 LSB | 1 LSB (every corner) | | transistors, dc |
+| transfer_typical | at most 2 LSB | 0 LSB (tt) | | transistors, transfer |
+| mode_match | at most 1 LSB | 1 LSB (ss_cold) | 0 to 1 LSB | transistors, modes |
 | comparator_offset, 30 samples | within 15 mV | 5.77 mV (tt sample 28) | -4.43 to +5.77 mV | schematic, comparator |
-| supply_fast | at most 250 uA | 112.8 uA (tt) | | schematic, synthesized control, current |
-| reference_current | reported | 9.39 uA (tt) | | schematic, current |
-| supply_slow (stretch) | at most 40 uA | 36.0 uA (tt) | | schematic, current_slow |
-| switch_stress (own) | margin at least 0 | +7.6 mV (ss_cold) | +7.6 to +26.8 mV | extracted array, stress |
-| sampling_thd (own) | at most -62.6 dBc | -70.4 dBc (ff_hot) | -71.5 to -70.4 dBc | extracted array, sampling |
+| supply_fast | at most 250 uA | 112.8 uA (tt) | | transistors with the synthesized control, current |
+| reference_current | reported | 9.39 uA (tt) | | transistors, current |
+| supply_slow (stretch) | at most 40 uA | 36.0 uA (tt) | | transistors, current_slow |
+| model_agreement | at most 1 LSB | 1 LSB (every corner) | | model and transistors, dc |
+| sndr | at least 55 dB | 59.43 dB (ff_hot) | 59.43 to 60.26 dB | model, model |
+| sndr_stretch | at least 58 dB | as sndr | | model, model |
+| dnl, 10 samples a corner | at most 0.9 LSB | 0.625 LSB (ff_hot sample 10) | 0.415 to 0.625 LSB | model, mismatch |
+| missing_codes, 10 samples a corner | none | 0 | | model, mismatch |
+| missing_codes_typical (own) | none | 0 (tt, not in that run) | | model, mismatch |
+| logic_bench | no failure | 0 failures in 5279 conversions | | RTL in Icarus, logic |
+| logic_reset | no unknown output | 0 (synthesized netlist and RTL) | | kit cells' Verilog, reset |
+| flow_violations | none | 0 | | routed control, flow |
+| flow_setup_slack | at least 0 | +2.86 ns | | routed control at slow and fast, 5 % derate, flow |
+| flow_hold_slack | at least 0 | +0.10 ns | | routed control at slow and fast, 5 % derate, flow |
+| switch_stress (own) | margin at least 0 | +7.6 mV (ss_cold) | +7.6 to +26.8 mV | transistors, stress |
+| sampling_thd (own) | at most -62.6 dBc | -70.4 dBc (ff_hot) | -71.5 to -70.4 dBc | transistors, the model bench's sampling run |
 | comparator_systematic_offset (own) | within 3 mV | 0.012 mV (tt) | | schematic, comparator_char |
 | preamp_gain (own) | at least 8 | 8.62 (ff_hot) | 8.62 to 14.56 | schematic, comparator_char |
 | preamp_noise (own, estimate from .noise) | at most 300 uV | 158 uV (ff_hot) | 79 to 158 uV | schematic, comparator_char |
 | comparator_resolve (own) | at most 5 ns | 1.93 ns (ss_cold) | 0.60 to 1.93 ns | schematic, comparator_char |
+| control rules, fanout (own) | no violation, fanout at most 8 | 0 violations, fanout 8 | LU.b examined 3667 shapes, M1.e 1280, M5.e 140 | routed control GDS, flow |
 | array_endpoint | at most 2 LSB | 0.547 LSB (ff_hot) | 0.466 to 0.547 LSB | extracted, array |
 | array_top_share (own) | at most 15 % | 2.59 % (ff_hot) | 2.21 to 2.59 % | extracted, array |
 | rules_violations (own) | 0 | 0 | M5.e examined 1025 shapes, M4.e 1 | drawn GDS, rules |
-| model_agreement, sndr, dnl, missing_codes, logic and flow rows | | not built yet | | |
 
-signoff/cdac.toml ended SIGNOFF PASS (DRC, LVS, extraction, its rows and the
-planted layout fault). signoff/alpsar.toml ended SIGNOFF FAIL, because dc at
-ff_hot stopped in the solver, so dc_endpoint had no figure there; dc at tt and
-ss_cold ran. dc now runs at a relative tolerance of 3e-4 (doc/failures.rst), which
-was committed after that run; dc at ff_hot then gave 1 LSB in a signoff sim run,
-and the whole CI has not been run on it here. The crossings, the comparator mismatch at ss_cold and ff_hot and dc
-at 40 % duty are in doc/crossings.rst.
+Both configurations ended SIGNOFF PASS, with every planted fault caught: the
+preamp pair (comparator_systematic_offset), the layout slip (LVS), the carry after
+D4 (logic_bench) and the weight-256 driver's pull-up (missing_codes). The dc codes of the model and the transistors differ
+only at 484.5 LSB, where the transistors give 995 at every corner and the model
+the ideal 996. At ff_hot both give 835 at 324.5 LSB, one below the ideal code.
+
+| Input (LSB) | -499.5 | -387.5 | -219.5 | -91.5 | 100.5 | 324.5 | 484.5 | 509.5 |
+|---|---|---|---|---|---|---|---|---|---|
+| transistors, tt | 12 | 124 | 292 | 420 | 612 | 836 | 995 | 1021 |
+| model, tt | 12 | 124 | 292 | 420 | 612 | 836 | 996 | 1021 |
+| transistors, ss_cold | 12 | 124 | 292 | 420 | 612 | 836 | 995 | 1021 |
+| model, ss_cold | 12 | 124 | 292 | 420 | 612 | 836 | 996 | 1021 |
+| transistors, ff_hot | 12 | 124 | 292 | 420 | 612 | 835 | 995 | 1021 |
+| model, ff_hot | 12 | 124 | 292 | 420 | 612 | 835 | 996 | 1021 |
+
+The crossings, the comparator mismatch at ss_cold and ff_hot and dc at 40 %
+duty are in doc/crossings.rst.
 
 ## Getting started
 
@@ -174,21 +197,27 @@ from unknown nets and counts every output bit left unknown from the reset on.
 
 ## CI run times
 
-The clean-clone run of `.ci/run` on commit 212e272 took 23.6 minutes of wall time
-on 8 cores, with 161 CPU minutes of user time, and the two configurations ran
-side by side. Each run's time, in wall seconds of its own core, as make check
+The clean-clone run of `.ci/run` on commit 6e9a0fb took 39.9 minutes of wall
+time on 8 cores, with 235 CPU minutes of user time, and the two configurations
+ran side by side. Each run's time, in wall seconds of its own core, as make check
 printed it:
 
 | Run | s | Run | s |
 |---|---|---|---|
-| modes ff_hot | 1142 | stress ss_cold | 451 |
-| modes tt | 1114 | stress tt | 450 |
-| current tt | 1074 | stress ff_hot | 406 |
-| modes ss_cold | 1027 | dc ff_hot (stopped) | 363 |
-| transfer tt | 836 | sampling, each corner | 181 to 195 |
-| current_slow tt (three runs side by side) | 807 | array, each corner | 35 to 44 |
-| dc tt | 537 | comparator, each of 30 samples | 10 to 17 |
-| dc ss_cold | 509 | comparator_char, each corner | 11 to 16 |
+| modes ff_hot | 1434 | stress, each corner | 518 to 521 |
+| modes tt | 1386 | driver fault, 30 mismatch samples rerun | 395 wall, 775 in all |
+| modes ss_cold | 1284 | model, each corner | 298 to 307 |
+| current tt | 1255 | flow tt | 255 |
+| current_slow tt (three runs side by side) | 1011 | array, each corner | 39 to 48 |
+| transfer tt | 983 | mismatch, each of 30 samples | 22 to 32 |
+| dc tt | 819 | comparator, each of 30 samples | 10 to 18 |
+| dc ss_cold | 811 | comparator_char, each corner | 13 to 20 |
+| dc ff_hot | 799 | logic, reset | 14, 2 |
 
-Every run added up gives 161.0 minutes for alpsar and 2.5 for cdac. The planted
-preamp fault reran one 16 s run.
+Every run added up gives 243.3 minutes for alpsar and 2.6 for cdac. The same
+runs took 208 minutes in all on the run before (commit 9ba9ae9, whose driver fault
+stopped in 11 of its 30 runs), and stress took 325 to 343 s there against 518 s
+here, so the machine's load moves these times by up to a third. Shared by two
+cores, 246 minutes of runs would take about 123 minutes, above the 120 minutes
+that CI allows on a 2-core machine; 208 minutes would take about 104. The
+2-core case has not been run here.
