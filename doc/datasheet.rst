@@ -161,7 +161,7 @@ A user must provide:
   125 ns, and the sampling figures hold with 1 kOhm.
 - References that stay within 200 Ohm up to the clock's harmonics. The fast mode
   draws 9.4 uA from the references on average, about 7.5 pC a conversion. A
-  reference buffer with a higher output impedance needs decoupling, and 47 nF on
+  reference buffer with a higher output impedance needs decoupling, and 56 nF on
   each reference keeps the droop of one conversion under 0.1 LSB (a calculation
   from that charge, not a simulation).
 
