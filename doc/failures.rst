@@ -501,3 +501,33 @@ Fix: flow/config.mk sets CTS_BUF_DISTANCE to 50 um. The slot clock tree then has
 three levels of four, and the largest fanout on either clock tree is 7. The flow
 bench prints the largest fanout of every net of the routed control (row
 control_fanout, at most 8) and that of each clock tree.
+
+Transfer past its time limit under load
+---------------------------------------
+
+In the clean-clone run on commit 50ee484 transfer did not finish within its 20
+minute limit, after 983 s in the run before. Every run of that CI took 10 to 20 %
+longer than in the run before, on the same benches, and modes used 1641 s of its
+30 minutes.
+
+Cause: the machine's load changes the time of a run by up to a quarter, and the
+limits had been set close to the times of one lightly loaded run.
+
+Fix: transfer, dc and modes have 45 minutes each. The next clean-clone run
+(commit 5237837) passed, with transfer at 1045 s and modes at up to 1527 s.
+
+Planted driver fault stopped in the settling fit
+------------------------------------------------
+
+The first planted driver fault (the weight-256 pull-up at a tenth of its width)
+made 11 of its 30 mismatch runs stop, because the settling run left the MSB step
+60 ns and its tail at ss_cold was still 0.025 LSB short when the LSB step came.
+signoff counts a run that stops as an error, not as a caught fault.
+
+Cause: the settling window suited the designed drivers (time constants near
+2.5 ns) but not a slow one that the model must still be able to measure.
+
+Fix: the MSB step has 180 ns, and the fit's single-exponential check allows a
+49 % miss, because a driver that slews into its tail bends the top of the fit
+window by about a third. The designed drivers' figures were the same in the
+next runs, and the fault gave a figure at every corner.

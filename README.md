@@ -98,7 +98,7 @@ code files that both read (alpsar/codes.py) are product code with tests.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 6e9a0fb
+The figures below come from the clean-clone run of `.ci/run` on commit 5237837
 (signoff run on both configurations). The array is extracted in every converter
 bench, in the model's block runs and in the array bench, and the other blocks are
 their schematics (signoff's table says "on the schematic" for every row of the
@@ -119,7 +119,7 @@ doc/datasheet.rst gives the figures corner by corner.
 | sndr_stretch | at least 58 dB | as sndr | | model, model |
 | dnl, 10 samples a corner | at most 0.9 LSB | 0.625 LSB (ff_hot sample 10) | 0.415 to 0.625 LSB | model, mismatch |
 | missing_codes, 10 samples a corner | none | 0 | | model, mismatch |
-| missing_codes_typical (own) | none | 0 (tt, not in that run) | | model, mismatch |
+| missing_codes_typical (own) | none | 0 (tt) | | model, mismatch |
 | logic_bench | no failure | 0 failures in 5279 conversions | | RTL in Icarus, logic |
 | logic_reset | no unknown output | 0 (synthesized netlist and RTL) | | kit cells' Verilog, reset |
 | flow_violations | none | 0 | | routed control, flow |
@@ -197,27 +197,28 @@ from unknown nets and counts every output bit left unknown from the reset on.
 
 ## CI run times
 
-The clean-clone run of `.ci/run` on commit 6e9a0fb took 39.9 minutes of wall
-time on 8 cores, with 235 CPU minutes of user time, and the two configurations
+The clean-clone run of `.ci/run` on commit 5237837 took 35.3 minutes of wall
+time on 8 cores, with 236 CPU minutes of user time, and the two configurations
 ran side by side. Each run's time, in wall seconds of its own core, as make check
 printed it:
 
 | Run | s | Run | s |
 |---|---|---|---|
-| modes ff_hot | 1434 | stress, each corner | 518 to 521 |
-| modes tt | 1386 | driver fault, 30 mismatch samples rerun | 395 wall, 775 in all |
-| modes ss_cold | 1284 | model, each corner | 298 to 307 |
-| current tt | 1255 | flow tt | 255 |
-| current_slow tt (three runs side by side) | 1011 | array, each corner | 39 to 48 |
-| transfer tt | 983 | mismatch, each of 30 samples | 22 to 32 |
-| dc tt | 819 | comparator, each of 30 samples | 10 to 18 |
-| dc ss_cold | 811 | comparator_char, each corner | 13 to 20 |
-| dc ff_hot | 799 | logic, reset | 14, 2 |
+| modes ff_hot | 1527 | stress, each corner | 448 to 479 |
+| modes tt | 1504 | model, each corner | 318 to 345 |
+| modes ss_cold | 1412 | flow tt | 190 |
+| current tt | 1219 | array, each corner | 47 to 51 |
+| transfer tt | 1045 | driver fault (one mismatch run) | 33 |
+| current_slow tt (three runs side by side) | 986 | mismatch, each of 31 runs | 19 to 39 |
+| dc tt | 916 | comparator, each of 30 samples | 10 to 30 |
+| dc ss_cold | 906 | comparator_char, each corner | 12 to 16 |
+| dc ff_hot | 895 | logic, reset | 12, 1 |
 
-Every run added up gives 243.3 minutes for alpsar and 2.6 for cdac. The same
-runs took 208 minutes in all on the run before (commit 9ba9ae9, whose driver fault
-stopped in 11 of its 30 runs), and stress took 325 to 343 s there against 518 s
-here, so the machine's load moves these times by up to a third. Shared by two
-cores, 246 minutes of runs would take about 123 minutes, above the 120 minutes
-that CI allows on a 2-core machine; 208 minutes would take about 104. The
-2-core case has not been run here.
+Every run added up gives 239.8 minutes for alpsar and 3.2 for cdac. Shared by
+two cores, 243 minutes of runs would take about 122 minutes at this machine's
+speed under full load, at the 120 minutes that CI allows on a 2-core machine.
+The 2-core case has not been run here, and modes (about 74 minutes) is the first
+place to cut. The same runs took 208 to 258 CPU minutes in earlier clean-clone
+runs of the same benches, so the machine's load moves these times by up to a
+quarter. transfer passed its former 20 minute limit in one of them (commit
+50ee484), so transfer, dc and modes have 45 minutes each.
