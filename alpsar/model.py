@@ -56,6 +56,15 @@ class Parameters:
             raise ValueError("time constants must be positive and noise not negative")
 
 
+# ARRAY
+
+def top_plate(groups, top, levels):
+    """Top-plate voltage of an array whose top plate held no charge at zero, with its
+    bottom plates at levels (volts, one row per group)."""
+    groups = np.asarray(groups, dtype=float)
+    return (groups @ np.asarray(levels, dtype=float)) / (groups.sum() + top)
+
+
 # SAMPLING
 
 def attenuation(groups, top):
@@ -176,8 +185,8 @@ class Conversion:
             seen_n = seen_n - dn * lag
 
         # Threshold from the top-plate difference, referred to the input
-        top_p = 0.4 * (p.group_ff @ seen_p) / (p.group_ff.sum() + p.top_ff)
-        top_n = 0.4 * (p.group_ff_n @ seen_n) / (p.group_ff_n.sum() + p.top_ff_n)
+        top_p = top_plate(p.group_ff, p.top_ff, 0.4 * seen_p)
+        top_n = top_plate(p.group_ff_n, p.top_ff_n, 0.4 * seen_n)
         threshold = (top_p - top_n) / (LSB * self.mean_attenuation())
         return threshold + self.offset_lsb + self.rng.normal(0.0, self.noise_lsb, threshold.shape)
 

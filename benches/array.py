@@ -6,6 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from alpsar import blocks  # noqa: E402
+from alpsar.model import top_plate  # noqa: E402
 from alpsar.spice import run_ngspice  # noqa: E402
 from alpsar.array import (CODES, GROUP_UNITS, code_pattern, endpoint_errors, group_ratio_errors,  # noqa: E402
                           top_share, units_up, worst)
@@ -67,6 +69,17 @@ def main():
     for code, error in zip(CODES, errors):
         print(f"err_code{code}_lsb = {round(error, 4) + 0.0:.4f}")
     print(f"endpoint_err_lsb = {abs(worst(errors)[1]):.4f}")
+
+    # MODEL'S VIEW
+    # The model's array is each group's capacitance to the top plate from an AC run
+    # on the same netlist, so its error must follow the bench's.
+    array = blocks.array_capacitances(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    modelled = [top_plate(array["group_ff"], array["top_ff"], [VREFT if up else VREFB for up in code_pattern(code)])
+                for code in CODES]
+    model_errors = endpoint_errors(units, modelled)
+    for code, error in zip(CODES, model_errors):
+        print(f"model_err_code{code}_lsb = {round(error, 4) + 0.0:.4f}")
+    print(f"model_diff_lsb = {abs(worst(model_errors - errors)[1]):.4f}")
 
     steps = [tops[f"group{g}"] - tops["down"] for g in range(len(GROUP_UNITS))]
     group, ratio = worst(group_ratio_errors(steps))

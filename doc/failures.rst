@@ -531,3 +531,33 @@ Fix: the MSB step has 180 ns, and the fit's single-exponential check allows a
 49 % miss, because a driver that slews into its tail bends the top of the fit
 window by about a third. The designed drivers' figures were the same in the
 next runs, and the fault gave a figure at every corner.
+
+Lanes and the dummy band weighted the groups unevenly
+-----------------------------------------------------
+
+With the edges shared and the lanes in Metal3, the array bench was still 0.50 LSB
+off the endpoint line at tt (0.47 at ss_cold, 0.55 at ff_hot), against the plan's
+0.3 LSB for coupling in the array. b10 to b13 coupled about 0.257 fF a unit to the
+top plate, b0 to b9 0.307 to 0.313 fF.
+
+Cause: two terms, found in an extraction of a copy of the GDS without the Via4
+under the units and the Via2 at the buses, so that every plate and every lane was
+a net of its own.
+
+- Each edge unit coupled about 0.4 fF to the dummy band, which is on the top net,
+  and b10 to b19 own no edge unit.
+- With the edge term gone, every unit plate coupled exactly 0.227 fF to the top
+  net, but the lanes and buses added 0.016 fF a unit to b1 and 0.025 fF to b2.
+  The largest lane couplings were in the two side columns and on lanes with no
+  lane beside them.
+
+Fix: a 0.3 um vss line in Metal5 runs between the core and the dummy band, tied
+to the lane shield by Via4, with the dummies' MIMs moved out by 0.56 um to make
+room. Sixteen Metal4 trim plates under the top dummy band, each on one lane,
+bring every half group of 8 units or more to 0.2572 fF a unit within 0.004 fF.
+layout/trim.py sizes them from repeated extractions (`signoff extract`). A Via3 beside each other lane's Via3 at the same height merged in Magic's
+GDS input again, as in the note above, so each column takes one trim plate. The
+array bench (extracted) now gives 0.0106 LSB at tt, 0.0097 at ss_cold and 0.0116
+at ff_hot. The guard adds about 74 fF from the top plate to vss, so the top share
+in the same runs rose from 2.39 % to 5.41 % at tt (5.00 % at ss_cold, 5.89 % at
+ff_hot).

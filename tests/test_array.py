@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from alpsar.array import (ARRAY_UNITS, GROUP_UNITS, code_pattern, endpoint_errors, group_ratio_errors,
+from alpsar.array import (ARRAY_UNITS, CODES, GROUP_UNITS, code_pattern, endpoint_errors, group_ratio_errors,
                           top_share, units_up, worst)
-from benches.array import copies, read_tops
+from benches.array import VREFB, VREFT, copies, read_tops
+from alpsar.model import top_plate
+from layout import trim
 
 
 def test_every_code_sets_its_units():
@@ -114,3 +116,44 @@ def test_missing_top_fails():
     names = [name for name, _ in copies()][:-1]
     with pytest.raises(ValueError, match="group19"):
         read_tops("\n".join(f"top_{name} = 0.5" for name in names))
+
+
+def model_errors(groups, top=100.0):
+    units = [units_up(code_pattern(code)) for code in CODES]
+    volts = [top_plate(groups, top, [VREFT if up else VREFB for up in code_pattern(code)]) for code in CODES]
+    return endpoint_errors(units, volts)
+
+
+def test_model_view_of_a_matched_array_is_on_the_line():
+    assert model_errors(2.4 * np.array(GROUP_UNITS, float)) == pytest.approx(np.zeros(len(CODES)), abs=1e-9)
+
+
+def test_model_view_of_a_heavy_msb_half():
+    # b0 one unit heavy, against the line through codes 12 (13 units, b0 down)
+    # and 1021 (1022 units and the extra one)
+    groups = 2.4 * np.array(GROUP_UNITS, float)
+    groups[0] += 2.4
+    units = np.array([units_up(code_pattern(code)) for code in CODES], float)
+    heavy = np.array([code_pattern(code)[0] for code in CODES], float)
+    expected = (units + heavy - 13) * 1009 / 1010 - (units - 13)
+    assert model_errors(groups) == pytest.approx(expected, abs=1e-9)
+    assert model_errors(groups)[4] == pytest.approx(0.405, abs=1e-3)
+
+
+def test_trim_sizes_follow_the_need():
+    assert trim.sized(0.1) == pytest.approx((0.1 / trim.PER_WIDTH, 0.0))
+    width, height = trim.sized(0.5)
+    assert width == trim.FULL_WIDTH
+    assert height == pytest.approx((0.5 - trim.PER_WIDTH * trim.FULL_WIDTH) / trim.PER_HEIGHT)
+    assert trim.sized(10.0)[1] == trim.MAX_HEIGHT
+
+
+def test_trim_reads_the_drawn_placement():
+    grid = trim.placement(trim.SCRIPT.read_text())
+    counts = np.bincount([g for row in grid for g in row], minlength=len(GROUP_UNITS))
+    assert list(counts) == list(GROUP_UNITS)
+
+
+def test_garbled_placement_fails():
+    with pytest.raises(ValueError):
+        trim.placement("set placement {\n" + "0x" * 16 + "\n}" * 1)

@@ -5,7 +5,7 @@ import pytest
 
 from alpsar.array import GROUP_UNITS
 from alpsar.model import (LSB, UNIT_SIGMA, Parameters, Settling, comparator_figures, convert_model, fit_front_end, from_blocks,
-                          front_end_basis, ktc_noise_lsb, residue, slow_mode, with_unit_mismatch)
+                          front_end_basis, ktc_noise_lsb, residue, slow_mode, top_plate, with_unit_mismatch)
 from alpsar.search import ideal_code
 
 UNIT_FF = 2.2
@@ -154,3 +154,14 @@ def test_missing_block_figure_fails():
     del settling["lsb_tau_ns"]
     with pytest.raises(KeyError):
         from_blocks(array, settling, 27.0, preamp, latch)
+
+
+def test_top_plate_shares_its_charge_with_ground():
+    # 1 fF at 0.8 V and 3 fF at 0 V, with 1 fF from the top plate to ground
+    assert top_plate([1.0, 3.0], 1.0, [0.8, 0.0]) == pytest.approx(0.16)
+    assert top_plate([1.0, 3.0], 1.0, [0.0, 0.8]) == pytest.approx(0.48)
+
+
+def test_top_plate_needs_a_level_for_every_group():
+    with pytest.raises(ValueError):
+        top_plate([1.0, 3.0], 1.0, [0.8])
