@@ -1,12 +1,4 @@
-"""Sizes the Metal4 trim plates of layout/cdac.tcl from the extracted array.
-
-Every unit plate couples the same charge to the top plate, but the lanes and buses
-beneath do not, so each half group's coupling to the top net falls short of its
-share by a different amount. A trim plate under the dummy band, on the lane of one
-group, makes it up. The script extracts the array, sizes the plates so that every
-half group of 8 units or more holds the same top-plate coupling per unit, and
-writes them into the trim table of layout/cdac.tcl.
-"""
+"""Sizes the trim plates of layout/cdac.tcl from the extracted array, and writes their table."""
 
 import math
 import re
@@ -60,12 +52,10 @@ def couplings():
         raise SystemExit(f"extraction failed:\n{run.stdout}{run.stderr}")
     found = {}
     for line in EXTRACTED.read_text().splitlines():
-        match = re.match(r"C\S+ (\S+) (\S+) (\S+)$", line)
+        match = re.match(r"C\S+ (?:top b(\d+)|b(\d+) top) (\S+)$", line)
         if match:
-            nets = {match.group(1), match.group(2)}
-            if "top" in nets and (nets - {"top"}) and (nets - {"top"}).pop().startswith("b"):
-                group = int((nets - {"top"}).pop()[1:])
-                found[group] = found.get(group, 0.0) + float(match.group(3)) * 1e15
+            group = int(match.group(1) or match.group(2))
+            found[group] = found.get(group, 0.0) + float(match.group(3)) * 1e15
     if sorted(found) != list(range(len(GROUP_UNITS))):
         raise SystemExit(f"{EXTRACTED}: coupling to top missing for some groups")
     return [found[group] for group in range(len(GROUP_UNITS))]
