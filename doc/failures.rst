@@ -561,3 +561,20 @@ array bench (extracted) now gives 0.0106 LSB at tt, 0.0097 at ss_cold and 0.0116
 at ff_hot. The guard adds about 74 fF from the top plate to vss, so the top share
 in the same runs rose from 2.39 % to 5.41 % at tt (5.00 % at ss_cold, 5.89 % at
 ff_hot).
+
+Driver fault at a tenth of the doubled pull-up went unseen
+----------------------------------------------------------
+
+After the drivers of weight 32 to 256 were doubled, the planted fault that enters
+the weight-256 pull-up at a tenth of its width (0.6 um for 6 um) no longer made
+the model miss codes. On a patched copy the settling run at tt gave an MSB delay
+of 4.48 ns and a tau of 4.51 ns, and missing_codes_typical read 0 (mismatch
+bench, ``--samples 0``).
+
+Cause: the fault had been sized against the first drivers. A tenth of the doubled
+pull-up is as wide as a fifth of the first one, and the redundancy of the middle
+stage absorbs what it leaves.
+
+Fix: the fault enters 0.3 um, a twentieth of the new width, as the first fault
+did in absolute terms. On a patched copy it gives an MSB delay of 10.9 ns and a
+tau of 8.2 ns at tt (19.9 ns of delay at ss_cold), and 62 missing codes at tt.
