@@ -392,9 +392,9 @@ def preamp_figures(gain, onoise, frequency, response, spectrum):
                                                                             BAND[0], noise_bandwidth))}
 
 
-def preamp(folder, header, netlist, vdd):
+def preamp(folder, header, netlist, vdd, modes=MODES):
     figures, cpu = {}, 0.0
-    for mode in MODES:
+    for mode in modes:
         name = f"preamp_{mode}"
         text, log, seconds = simulate(folder, name, preamp_deck(header, netlist, vdd, mode))
         cpu += seconds
@@ -439,11 +439,11 @@ def probe_latch(netlist):
     return [".subckt strongarm_probe vdd vss clk inp inn q qb dp dn"] + lines[1:-1] + [".ends strongarm_probe"]
 
 
-def latch_noise_deck(header, netlist, vdd):
+def latch_noise_deck(header, netlist, vdd, modes=MODES):
     lines = ["alpsar latch noise at the instant evaluation starts",
              *includes(header, netlist), *probe_latch(netlist),
              f"vsupply vdd 0 {vdd}"]
-    for mode in MODES:
+    for mode in modes:
         m = mode
         lines += [f"* {mode.upper()} MODE",
                   "* preamp at balance, for the latch's input common mode",
@@ -460,18 +460,18 @@ def latch_noise_deck(header, netlist, vdd):
                   f"vdp_{m} dp_{m} 0 dc {vdd}", f"vdn_{m} dn_{m} 0 dc {vdd}",
                   f"hdp_{m} sense_p_{m} 0 vdp_{m} 1k", f"hdn_{m} sense_n_{m} 0 vdn_{m} 1k",
                   f"xprobe_{m} vdd 0 vdd inp_{m} inn_{m} q_{m} qb_{m} dp_{m} dn_{m} strongarm_probe"]
-    lines += [".nodeset " + " ".join(f"v(q_{m})=0 v(qb_{m})={vdd}" for m in MODES),
+    lines += [".nodeset " + " ".join(f"v(q_{m})=0 v(qb_{m})={vdd}" for m in modes),
               ".options sparse",
               ".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
               "op"]
-    for m in MODES:
+    for m in modes:
         lines += [f"let cm = (v(op_{m}) + v(on_{m})) / 2", "set cm = $&cm", f"alter vcm_{m} dc = $cm",
                   f"let cm_{m} = cm", f"print cm_{m}"]
     lines += ["op"]
-    for m in MODES:
+    for m in modes:
         lines += [f"let gm_{m} = (@n.xprobe_{m}.xm1.nsg13_lv_nmos[gm] + @n.xprobe_{m}.xm2.nsg13_lv_nmos[gm]) / 2",
                   f"print gm_{m}"]
-    for m in MODES:
+    for m in modes:
         lines += [f"noise v(sense_p_{m}, sense_n_{m}) vdiff_{m} {LATCH_POINTS}",
                   "setplot previous", f"wrdata latch_{m}_noise.txt inoise_spectrum"]
     lines += [".endc", ".end"]
@@ -479,12 +479,13 @@ def latch_noise_deck(header, netlist, vdd):
 
 
 def latch_integration_deck(header, netlist, vdd, common_modes):
+    modes = list(common_modes)
     lines = ["alpsar latch integration phase from its clock edge, inputs balanced",
              *includes(header, netlist),
              f"vsupply vdd 0 {vdd}",
              f"vclk_src clk_src 0 pulse(0 {vdd} {LATCH_CLOCK:g} 0.5n 0.5n 20n 40n)"]
     saves, columns = [], []
-    for mode in MODES:
+    for mode in modes:
         m = mode
         lines += [f"vin_{m} in_{m} 0 dc {common_modes[mode]:.9g}",
                   f"rclk_{m} clk_src clk_{m} 50",
@@ -495,7 +496,7 @@ def latch_integration_deck(header, netlist, vdd, common_modes):
                  "vth3": f"@n.xlatch_{m}.xm3.nsg13_lv_nmos[vth]", "vth4": f"@n.xlatch_{m}.xm4.nsg13_lv_nmos[vth]"}
         saves += nodes.values()
         columns.append((m, nodes))
-    lines += [".nodeset " + " ".join(f"v(q_{m})=0 v(qb_{m})={vdd}" for m in MODES),
+    lines += [".nodeset " + " ".join(f"v(q_{m})=0 v(qb_{m})={vdd}" for m in modes),
               ".save " + " ".join(saves),
               f".tran 1p {LATCH_STOP:g}",
               ".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "run"]
@@ -556,7 +557,7 @@ def latch_figures(gm, charge_gain, frequency, density):
                                                                             noise_bandwidth))}
 
 
-def latch_noise(folder, header, netlist, vdd):
+def latch_noise(folder, header, netlist, vdd, modes=MODES):
     # ESTIMATE
     # ngspice has no periodic noise and devices are silent in transient, so the
     # latch's noise is estimated for its integration phase alone: the input-referred
@@ -564,14 +565,14 @@ def latch_noise(folder, header, netlist, vdd):
     # at VDD, inputs at the preamp's output common mode), integrated from 1 kHz to the
     # noise bandwidth of the integration time that a transient of the same latch gives.
     # Regeneration and the reset's kT/C on dp and dn are left out.
-    text, log, cpu = simulate(folder, "latch_noise", latch_noise_deck(header, netlist, vdd))
-    values = read_values(text, [f"{kind}_{mode}" for mode in MODES for kind in ("cm", "gm")], log)
-    common_modes = {mode: values[f"cm_{mode}"] for mode in MODES}
+    text, log, cpu = simulate(folder, "latch_noise", latch_noise_deck(header, netlist, vdd, modes))
+    values = read_values(text, [f"{kind}_{mode}" for mode in modes for kind in ("cm", "gm")], log)
+    common_modes = {mode: values[f"cm_{mode}"] for mode in modes}
     _, transient, seconds = simulate(folder, "latch_integration",
                                      latch_integration_deck(header, netlist, vdd, common_modes))
     cpu += seconds
     figures = {}
-    for mode in MODES:
+    for mode in modes:
         prefix = f"{mode}_"
         with naming(transient):
             columns = read_wrdata(Path(folder) / f"latch_{mode}_integration.txt",

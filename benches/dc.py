@@ -47,8 +47,9 @@ def main():
     # MODEL AT THIS CORNER
     array = blocks.array_capacitances(folder, header, netlist)
     settling = blocks.settling(folder, header, netlist, vdd)
-    preamp = blocks.preamp(folder, header, netlist, vdd)
-    latch = blocks.latch_noise(folder, header, netlist, vdd)
+    # The model converts in fast mode, so the comparator's slow mode is not run.
+    preamp = blocks.preamp(folder, header, netlist, vdd, modes=("fast",))
+    latch = blocks.latch_noise(folder, header, netlist, vdd, modes=("fast",))
     parameters = from_blocks(array, settling, temperature, preamp, latch)
     model = convert_model(parameters, inputs, seed=SEED)
 

@@ -32,11 +32,13 @@ vinn_src inn 0 pwl(
 vslow_src slow_src 0 0
 
 * At 1e-3 the deck stopped with "timestep too small" at ff_hot; 3e-4 ran it through.
-.options reltol=3e-4
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so xtrtol restores 7.
+.options reltol=3e-4 xtrtol=7
 
 * The eighth code is loaded at the start of a ninth conversion, so the run ends two clocks
-* later, once valid has fallen.
-.tran 0.5n {t0+8*tconv+2*tclk}
+* later, once valid has fallen. Every clock edge is a breakpoint, so a step cap of half a
+* clock skips none.
+.tran 0.5n {t0+8*tconv+2*tclk} 0 25n
 
 .include $ROOT/benches/record.spice
 .end

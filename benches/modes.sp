@@ -39,5 +39,16 @@ vslow_src slow_src 0 pwl(0 0 {t0+3.5*tconv} 0 {t0+3.5*tconv+0.5n} {vdd})
 .options reltol=1e-3
 .tran 0.5n {tslow+4*tlong+4*tclk} 0 5n
 
+* SLOW PART AT THE DEFAULT TRTOL
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which doubles the points
+* on the idle clock edges of a slow conversion. At trtol 7 the fourth fast code at tt moved
+* from 966 to 967, so the run keeps trtol 1 until the last fast decision has been taken and
+* resumes at 7 a quarter clock into the first slow conversion.
+.csparam tresume={tslow+tclk/4}
+.control
+set resume_xtrtol = 7
+stop when time > $&tresume
+.endc
+
 .include $ROOT/benches/record.spice
 .end

@@ -5,6 +5,14 @@
 set wr_singlescale
 set wr_vecnames
 run
+
+* A deck that stops its run early resumes it here at another trtol
+if $?resume_xtrtol
+  set xtrtol = $resume_xtrtol
+  delete all
+  resume
+end
+
 let sample = v(xdut.trk_top)
 let inp = v(inp)
 let inn = v(inn)

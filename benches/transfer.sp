@@ -42,8 +42,9 @@ vslow_src slow_src 0 0
 
 * A relative tolerance of 1e-3 halves the run time. At tt the twelve transfer codes
 * came out the same as with 1e-4, and stayed ideal.
-.options reltol=1e-3
-.tran 0.5n {t0+12.5*tconv}
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so xtrtol restores 7.
+.options reltol=1e-3 xtrtol=7
+.tran 0.5n {t0+12.5*tconv} 0 25n
 
 .include $ROOT/benches/record.spice
 .end

@@ -256,6 +256,21 @@ def test_a_latch_that_is_missing_or_has_other_ports_fails(tmp_path, text):
         blocks.probe_latch(netlist)
 
 
+@pytest.mark.parametrize("modes", [("fast", "slow"), ("fast",)])
+def test_the_latch_decks_hold_the_modes_asked_for(tmp_path, modes):
+    # dc's model converts in fast mode alone, so its latch runs leave the slow mode out
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LATCH_NETLIST)
+    noise = "\n".join(blocks.latch_noise_deck("header.spice", netlist, 1.2, modes))
+    integration = "\n".join(blocks.latch_integration_deck("header.spice", netlist, 1.2,
+                                                          {mode: 0.8 for mode in modes}))
+    for mode in ("fast", "slow"):
+        assert (f"xprobe_{mode} " in noise) == (mode in modes)
+        assert (f"latch_{mode}_noise.txt" in noise) == (mode in modes)
+        assert (f"xlatch_{mode} " in integration) == (mode in modes)
+    assert "vmode_fast mode_fast 0 0" in noise
+
+
 def latch_record(vdd=1.2, gm=0.6e-3, on_at=1.5e-9, step=1e-12):
     """Clock rising at 1.2 ns, gm of the pair on from then, XM3 reaching its threshold at on_at."""
     time = np.arange(0, 2.5e-9, step)
