@@ -144,9 +144,11 @@ def seconds(value):
 SHUNT = ".options rshunt=1e12"
 
 # A relative tolerance of 1e-3 halves the analog run, and its charges came out within 1 % of
-# those at 1e-4. The kit-cell control stops with "timestep too small" on a clock edge at 1e-3,
-# so the two logic runs keep 1e-4.
+# those at 1e-4. The kit-cell control stops with "timestep too small" on a clock edge at 1e-3.
+# At 3e-4 its charge per fast conversion came out 1.5 % above that at 1e-4 (tt), well within a
+# tenth of either supply row's margin, in two thirds of the time.
 TOLERANCE = ".options reltol=1e-3"
+LOGIC_TOLERANCE = ".options reltol=3e-4"
 
 
 def deck(title, includes, body, control):
@@ -167,8 +169,8 @@ vinn_src inn 0 {{cm-x*lsb/2}}
 """
 
 
-def window_charge(name, start, end):
-    return f"meas tran {name}_q integ i(vsupply) from={seconds(start)} to={seconds(end)}\nlet {name} = -{name}_q\n"
+def window_charge(name, start, end, source="vsupply"):
+    return f"meas tran {name}_q integ i({source}) from={seconds(start)} to={seconds(end)}\nlet {name} = -{name}_q\n"
 
 
 def analog_deck(folder, kit):
@@ -232,7 +234,7 @@ def conversion_deck(folder, kit):
     source = "vcmp_src cmp_src 0 pulse(0 {vdd} {tclk+2n} 0.5n 0.5n {tclk-0.5n} {2*tclk})"
     start = T0 + TCLK + TCLK / 4
     end = start + SLOTS * TCLK
-    body = logic_circuit(False, source) + f""".save v(trk_top) i(vsupply)
+    body = LOGIC_TOLERANCE + "\n" + logic_circuit(False, source) + f""".save v(trk_top) i(vsupply)
 .tran 2n {seconds(end + 5e-9)}
 """
     control = f"""meas tran conv_start when v(trk_top)=$&vhalf rise=1 td={seconds(T0 - TCLK / 2)}
@@ -299,6 +301,27 @@ def kit_include(folder):
     return path
 
 
+def conversion_charge(log):
+    """The control's charge over a fast conversion, once its window has been checked against the clock."""
+    logic = read_figures(log, ["conv_start", "conv_end", "conversion_charge"])
+    check_edge("conv_start", logic["conv_start"], T0, TCLK)
+    check_edge("conv_end", logic["conv_end"], T0 + SLOTS * TCLK, TCLK)
+    return logic["conversion_charge"]
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+def run(main, bench):
+    try:
+        main()
+    except (OSError, KeyError, RuntimeError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     kit = kit_include(folder)
@@ -308,9 +331,6 @@ def main():
     logs = simulate(folder, {"logic_conversion": conversion_deck(folder, kit), "logic_idle": idle_deck(folder, kit),
                              "analog": analog_deck(folder, kit)})
 
-    logic = read_figures(logs["logic_conversion"], ["conv_start", "conv_end", "conversion_charge"])
-    check_edge("conv_start", logic["conv_start"], T0, TCLK)
-    check_edge("conv_end", logic["conv_end"], T0 + conversion, TCLK)
 
     idle = read_figures(logs["logic_idle"], ["slot_edge", "next_edge", "clock_charge"])
     check_edge("slot_edge", idle["slot_edge"], T0 + slot, TCLK)
@@ -326,16 +346,11 @@ def main():
     check_edge("second_fire", analog["second_fire"], start + 6 * slot - TCLK / 2, TCLK)
 
     figures = slow_supply(slow_analog(analog["sampling_charge"], analog["first_charge"], analog["decision_charge"], TCLK),
-                          slow_logic(logic["conversion_charge"], idle["clock_charge"], TCLK))
+                          slow_logic(conversion_charge(logs["logic_conversion"]), idle["clock_charge"], TCLK))
     positive("idle charge", analog["idle_charge"])
     figures["analog_idle_ua"] = 1e6 * analog["idle_charge"] / (5 * TCLK)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, KeyError, RuntimeError, ValueError) as error:
-        print(f"current_slow: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "current_slow")

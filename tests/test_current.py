@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import benches.current as current
 import benches.current_slow as bench
 from benches.current_slow import (check_edge, check_log, instantiated_cells, kit_cells, read_figures,
                                   slow_analog, slow_logic, slow_supply)
@@ -245,43 +246,66 @@ def test_idle_window_is_seven_clocks(decks):
     assert "idle_charge/7" in text
 
 
-# FAST DECK
-def test_fast_deck_includes_the_synthesized_control_and_starts_the_latch_resolved():
-    text = (ROOT / "benches/current.sp").read_text()
-    includes = re.findall(r"(?m)^\.include (\S+)", text)
-    assert "$ROOT/build/synth/sar_ctrl.spice" in includes
-    assert not any("cosim" in path for path in includes)
-    assert "$ROOT/benches/fixture.spice" in includes
+# FAST BENCH
+def test_fast_supply_known_answer():
+    # 80 pC in the analog window, 24 pC in the control, 7.5 pC from VREFT, all over 800 ns
+    analog = {"supply_charge": 80e-12, "reference_charge": 7.5e-12, "refb_charge": -7e-12,
+              "vcm_charge": 0.4e-12, "static_charge": 0.18e-12}
+    figures = current.fast_supply(analog, 24e-12)
+    assert figures["analog_ua"] == pytest.approx(100.0)
+    assert figures["logic_ua"] == pytest.approx(30.0)
+    assert figures["supply_ua"] == pytest.approx(130.0)
+    assert figures["reference_ua"] == pytest.approx(9.375)
+    assert figures["refb_ua"] == pytest.approx(-8.75)
+    assert figures["logic_conv_pc"] == pytest.approx(24.0)
+    assert figures["analog_static_ua"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("supply, logic", [(-80e-12, 24e-12), (80e-12, -24e-12), (80e-12, float("nan"))])
+def test_fast_charge_of_the_wrong_sign_fails(supply, logic):
+    analog = {"supply_charge": supply, "reference_charge": 7.5e-12, "refb_charge": -7e-12,
+              "vcm_charge": 0.4e-12, "static_charge": 0.18e-12}
+    with pytest.raises(ValueError):
+        current.fast_supply(analog, logic)
+
+
+def test_fast_analog_deck_uses_the_cosim_control_and_starts_the_latch_resolved(decks):
+    text = current.analog_deck(decks, decks / "kit_cells.spice")
+    includes = re.findall(r'(?m)^\.include "(\S+)"', text)
+    assert any(path.endswith("sar_ctrl_cosim.spice") for path in includes)
+    assert not any(path.endswith("/sar_ctrl.spice") for path in includes)
+    assert any(path.endswith("fixture.spice") for path in includes)
     fixture = (ROOT / "benches/fixture.spice").read_text()
     assert re.search(r"(?m)^\.nodeset v\(xdut\.cmp\)=0 v\(xdut\.xcore\.cmpb\)=\{vdd\}", fixture)
+    assert re.search(r"(?m)^vslow_src slow_src 0 0$", text)
 
 
-def deck_parameters(text):
-    """The .param values of a deck, evaluated in order, in seconds and volts."""
-    values = {}
-    for line in re.findall(r"(?m)^\.param (.*)$", text):
-        for name, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
-            expression = re.sub(r"(\d)n\b", r"\1e-9", value.strip("{}"))
-            values[name] = eval(expression, {}, dict(values))
-    return values
-
-
-def test_fast_deck_measures_one_conversion_between_clock_edges():
-    text = (ROOT / "benches/current.sp").read_text()
-    values = deck_parameters(text)
-    start, end = values["tstart"], values["tend"]
+def test_fast_windows_are_one_conversion_between_clock_edges(decks):
+    found = windows(current.analog_deck(decks, decks / "kit_cells.spice"))
+    start, end = found["supply_charge"]
     assert end - start == pytest.approx(16 * TCLK)
+    assert start > bench.T0 + TCLK
     assert edge_distance(start) > 5e-9 and edge_distance(end) > 5e-9
-    assert start > values["t0"] + TCLK
+    assert re.findall(r"integ i\((\w+)\) from=(\S+) to=(\S+)", current.analog_deck(decks, decks / "kit_cells.spice"))[:4] == [
+        (source, f"{start * 1e9:.6g}n", f"{end * 1e9:.6g}n") for source in ("vsupply", "vreft_src", "vrefb_src", "vcm_src")]
 
 
-def test_fast_deck_stops_within_conversion_1():
-    # A second whole conversion of the kit-cell control costs about ten more minutes
-    text = (ROOT / "benches/current.sp").read_text()
-    values = deck_parameters(text)
-    stop = re.search(r"(?m)^\.tran \S+ \{tend\+(\d+)n\}", text)
-    assert stop, "the run must stop just after the window"
-    assert values["tend"] + int(stop.group(1)) * 1e-9 < values["t0"] + 1.5 * values["tconv"]
+def test_fast_control_window_is_the_analog_window(decks):
+    analog = windows(current.analog_deck(decks, decks / "kit_cells.spice"))["supply_charge"]
+    logic = windows(bench.conversion_deck(decks, decks / "kit_cells.spice"))["conversion_charge"]
+    assert logic == pytest.approx(analog)
+
+
+def test_fast_static_window_is_late_in_the_high_half_of_slot_10(decks):
+    start, end = windows(current.analog_deck(decks, decks / "kit_cells.spice"))["static_charge"]
+    slot = bench.T0 + 10 * TCLK
+    assert slot < start < end < slot + TCLK / 2
+
+
+def test_fast_analog_run_stops_within_conversion_1(decks):
+    # A second whole conversion would double the run
+    text = current.analog_deck(decks, decks / "kit_cells.spice")
+    assert current.END < stop_time(text) < bench.T0 + 1.5 * 16 * TCLK
 
 
 def test_slow_analog_run_stops_after_slot_5(decks):
@@ -299,8 +323,19 @@ def test_slow_decks_shunt_every_node(decks, build):
     assert text.index(".options rshunt") < text.index(".tran")
 
 
-def test_fast_deck_shunts_every_node():
-    text = (ROOT / "benches/current.sp").read_text()
-    assert "$ROOT/benches/fixture.spice" in re.findall(r"(?m)^\.include (\S+)", text)
-    text = (ROOT / "benches/fixture.spice").read_text()
+def test_fast_analog_deck_shunts_every_node(decks):
+    text = current.analog_deck(decks, decks / "kit_cells.spice")
     assert re.search(r"(?m)^\.options rshunt=1e12$", text)
+    assert text.index(".options rshunt") < text.index(".tran")
+
+
+# TOLERANCES
+def test_control_run_over_a_conversion_is_at_3e_4(decks):
+    text = bench.conversion_deck(decks, decks / "kit_cells.spice")
+    assert re.search(r"(?m)^\.options reltol=3e-4$", text)
+    assert text.index(".options reltol=3e-4") < text.index(".tran")
+
+
+@pytest.mark.parametrize("build", [bench.analog_deck, current.analog_deck])
+def test_analog_runs_are_at_1e_3(decks, build):
+    assert re.search(r"(?m)^\.options reltol=1e-3$", build(decks, decks / "kit_cells.spice"))
