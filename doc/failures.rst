@@ -531,3 +531,73 @@ Fix: the MSB step has 180 ns, and the fit's single-exponential check allows a
 49 % miss, because a driver that slews into its tail bends the top of the fit
 window by about a third. The designed drivers' figures were the same in the
 next runs, and the fault gave a figure at every corner.
+
+CI past its CPU budget
+----------------------
+
+The clean-clone run on commit 5237837 added up to 240 run-minutes, against the
+170 that leave room for the drawn comparator, the multiplexer and the calibration
+model within 200. modes alone took 74 of them, and current, transfer, dc and stress
+about 105 more.
+
+Cause: every converter deck holds the control in d_cosim, and ngspice cuts trtol
+from 7 to 1 in any deck with XSPICE devices (its log says "Reducing trtol to 1 for
+xspice 'A' devices"), so the truncation error of those decks was held seven times
+tighter than in a plain deck. The modes deck, run by hand in slow mode alone (tt,
+67 clocks), placed 56 points on every idle clock, 13 of them inside each 0.5 ns edge
+and most of the rest regrowing the step from a few picoseconds after it. The same
+run with ``xtrtol=7`` placed 36 points a clock and took 71 s against 147 s. current
+took 20 minutes for one conversion, because every time point of the converter also
+solved the 3856 devices of the synthesized control.
+
+Fix: each bench below was run with ``signoff sim`` before and after the change, at
+the corners shown, on the schematics with the extracted array, while other runs
+shared the machine.
+
+- modes keeps trtol 1 until a quarter clock into its first slow conversion, after
+  its last fast decision, and then resumes at 7 (benches/record.spice resumes any
+  deck that asks). Its record up to that point is the same as before, point for
+  point.
+- dc and transfer run at trtol 7 with a 25 ns step cap. Every clock edge is a
+  breakpoint, so the cap skips none. dc's model runs the comparator in fast mode
+  alone, the mode that it converts in.
+- current sums a run of the analog blocks with the control in d_cosim and a run of
+  the synthesized control alone over the same window, as current_slow does. The
+  analog run at a relative tolerance of 1e-3 gave charges within 0.6 % of those at
+  1e-4 (48.45 against 48.50 pC from the supply, 7.43 against 7.47 pC from VREFT).
+  Both benches run the control over a fast conversion at 3e-4, which gave 43.46 pC
+  against 42.83 pC at 1e-4 (tt) in 679 s against 951 s. At 5e-4 that run stopped
+  with "timestep too small" on clk at 176 ns.
+
+============  =======  ======  =====  ===============================================
+Bench         Corner   Before  After  Figures after
+============  =======  ======  =====  ===============================================
+modes         tt       1177 s  702 s  the same eight codes, 966 for the fourth input
+modes         ss_cold          659 s  mode difference 1 LSB (967 fast, 966 slow)
+modes         ff_hot           553 s  mode difference 0, 966 for the fourth input
+dc            tt       777 s   430 s  the same eight codes and model codes
+dc            ss_cold          354 s  the same eight codes and model codes
+dc            ff_hot           361 s  the same eight codes and model codes
+transfer      tt       862 s   326 s  the same twelve codes, all ideal
+current       tt       1165 s  738 s  114.9 uA (112.76 before), VREFT 9.29 uA (9.39)
+current_slow  tt               675 s  36.11 uA (36.02 with the control run at 1e-4)
+============  =======  ======  =====  ===============================================
+
+No run before the change was made here where a time is left blank. The clean-clone
+run on commit 5237837 gave the same mode differences and dc codes at those corners.
+dc also ran through at ff, 1.08 V, 85 C (347 s, endpoint error 1 LSB, model
+difference 1 LSB).
+
+Tighter settings kept:
+
+- modes at trtol 7 from the start moved the fourth fast code at tt from 966 to 967,
+  with a step cap of 25 ns (461 s) and of 5 ns (575 s) alike, since that input sits
+  close to its threshold. Its slow part at a relative tolerance of 3e-3 (575 s at tt)
+  moved the slow codes at ff_hot by up to 2 LSB (471 to 469) and the fourth at
+  ss_cold from 966 to 967, so the slow part keeps 1e-3.
+- stress keeps trtol 1, a relative tolerance of 1e-4 and the 0.5 ns step cap. At
+  trtol 7 the margin at tt moved from +26.8 to +29.5 mV, and a 5 ns cap alone moved
+  the margin at ss_cold from +7.6 to +6.8 mV, each more than a tenth of the margin,
+  and each time the worst device changed.
+- The control's run over an idle slow slot keeps 1e-4. It takes 348 s, less than
+  the run over a fast conversion beside it.
