@@ -95,6 +95,8 @@ check: test
 	  cat build/check/$${entry#*:}.log; \
 	done; \
 	$(PYTHON) .ci/run_times.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
+	times | tail -n 1 | awk '{ split($$1, user, "m"); split($$2, kernel, "m"); \
+	  printf "  %8.1f min  CPU time of every sign-off run, user and system\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60 }'; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
