@@ -27,24 +27,27 @@ class Crossing:
     name: str
     words: str
     corner: str
-    at: str = ""
+    at: tuple = ()
 
 
 # CROSSINGS OF THE RANGES
+# Every crossing names both its supply and its temperature, because a row with an `at`
+# of its own (switch_stress_ss_low_hot, preamp_gain_ff_low_hot) otherwise adds a second
+# run at every corner that signoff sim is given.
 CROSSINGS = [
-    Crossing("ff_low_hot", "ff, 1.08 V, 85 C, bcs passives", "ff_hot", "vdd=1.08"),
-    Crossing("ss_low_hot", "ss, 1.08 V, 85 C, wcs passives", "ss_cold", "temp=85"),
-    Crossing("ff_high_cold", "ff, 1.32 V, -40 C, bcs passives", "ff_hot", "temp=-40"),
-    Crossing("ss_cold_bcs", "ss, 1.08 V, -40 C, bcs passives", "ss_cold_bcs"),
-    Crossing("ff_hot_wcs", "ff, 1.32 V, 85 C, wcs passives", "ff_hot_wcs"),
+    Crossing("ff_low_hot", "ff, 1.08 V, 85 C, bcs passives", "ff_hot", ("vdd=1.08", "temp=85")),
+    Crossing("ss_low_hot", "ss, 1.08 V, 85 C, wcs passives", "ss_cold", ("vdd=1.08", "temp=85")),
+    Crossing("ff_high_cold", "ff, 1.32 V, -40 C, bcs passives", "ff_hot", ("vdd=1.32", "temp=-40")),
+    Crossing("ss_cold_bcs", "ss, 1.08 V, -40 C, bcs passives", "ss_cold_bcs", ("vdd=1.08", "temp=-40")),
+    Crossing("ff_hot_wcs", "ff, 1.32 V, 85 C, wcs passives", "ff_hot_wcs", ("vdd=1.32", "temp=85")),
 ]
 
-# Each block's shortest bench, by configuration
-BENCHES = ["alpsar:comparator_char", "alpsar:sampling", "alpsar:stress", "cdac:array", "alpsar:dc"]
+# Each block's shortest bench, by configuration; the model bench holds the front end's sampling run
+BENCHES = ["alpsar:comparator_char", "alpsar:model", "alpsar:stress", "cdac:array", "alpsar:dc"]
 
 # Figures shown beside those that the bench's rows read
 SHOWN = {
-    "comparator_char": ["tail_fast_mv", "tail_slow_ua"],
+    "comparator_char": ["tail_fast_ua", "tail_slow_ua"],
     "stress": ["oxide_margin_v", "stress_boot_v", "stress_switch_v", "stress_driver_v"],
     "dc": ["endpoint_err_lsb", "ideal_err_lsb"],
 }
@@ -150,10 +153,11 @@ def extracted_cells(folder, bench, layouts):
 
 
 # RUNNING
-def simulate(key, config, bench, corner, at="", samples=None, jobs=1):
+def simulate(key, config, bench, corner, at=(), samples=None, jobs=1):
     folder = OUT / key
+    settings = [word for setting in at for word in ("--at", setting)]
     argv = ["signoff", "sim", config, bench, "--corner", corner, "-j", str(jobs), "--out", str(folder.relative_to(ROOT))]
-    argv += ["--at", at] * bool(at)
+    argv += settings
     argv += ["--samples", str(samples)] * (samples is not None)
     start = time.monotonic()
     process = subprocess.Popen(argv, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -171,9 +175,9 @@ def simulate(key, config, bench, corner, at="", samples=None, jobs=1):
     if not points and not failed:
         failed = [output.strip().splitlines()[-1] if output.strip() else "signoff sim printed nothing"]
     return {
-        "command": " ".join(argv[:2] + [config, bench, "--corner", corner] + ["--at", at] * bool(at)
+        "command": " ".join(argv[:2] + [config, bench, "--corner", corner] + settings
                             + ["--samples", str(samples)] * (samples is not None)),
-        "config": config, "bench": bench, "corner": corner, "at": at, "samples": samples,
+        "config": config, "bench": bench, "corner": corner, "at": list(at), "samples": samples,
         "exit": process.returncode, "failed": failed, "rows": read_rows(output), "points": points,
         "extracted": extracted, "schematic": schematic,
         "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(wall, 1),
@@ -248,11 +252,13 @@ def misses(record):
 
 def crossing_section(record):
     lines = ["Crossings", "---------", "",
-             "Each block's shortest bench and dc ran once at each crossing that the ranges allow. The runs use "
-             "the configuration crossings/alpsar.toml (crossings/cdac.toml for the array), which includes the "
-             "project's configuration of the same name and adds the corners ss_cold_bcs and ff_hot_wcs. The "
-             "other crossings are tt's extremes ss_cold and ff_hot with vdd or temp changed by --at. A bench "
-             "that has no recorded run is shown as not run. Where a bench prints a figure in both modes, the "
+             "Each block's shortest bench, the model bench (whose block runs include the front end's sampling "
+             "run) and dc ran once at each crossing that the ranges allow. The runs use the configuration "
+             "crossings/alpsar.toml (crossings/cdac.toml for the array), which includes the project's "
+             "configuration of the same name and adds the corners ss_cold_bcs and ff_hot_wcs. The other "
+             "crossings are tt's extremes ss_cold and ff_hot at another supply or temperature. Every run sets "
+             "the crossing's vdd and temp with --at, so it is one run at exactly that crossing. A bench that "
+             "has no recorded run is shown as not run. Where a bench prints a figure in both modes, the "
              "fast-mode value comes first. A row that has no figure yet (model_agreement) is not measured.", ""]
     missed = misses(record)
     if missed:
@@ -268,7 +274,7 @@ def crossing_section(record):
         body = []
         for crossing in CROSSINGS:
             run = runs.get(f"{bench}@{crossing.name}")
-            where = f"{crossing.words} (corner {crossing.corner}" + f", {crossing.at})" * bool(crossing.at) + ")" * (not crossing.at)
+            where = f"{crossing.words} (corner {crossing.corner}" + "".join(f", {setting}" for setting in crossing.at) + ")"
             if run is None:
                 body.append([where, "not run", *(["not run"] * len(names)), "not run", ""])
                 continue
@@ -354,7 +360,7 @@ def main(argv=None):
                                                samples=30, jobs=args.jobs)
                               for corner in MISMATCH_CORNERS}}
     elif args.what == "duty":
-        found = {"duty": simulate("dc@duty", "signoff/alpsar.toml", "dc", "ss_cold", at=f"duty={DUTY}")}
+        found = {"duty": simulate("dc@duty", "signoff/alpsar.toml", "dc", "ss_cold", at=(f"duty={DUTY}",))}
     else:
         found = {}
 
@@ -365,6 +371,8 @@ def main(argv=None):
             record[section] = runs
         else:
             record.setdefault(section, {}).update(runs)
+    shown = {spec.split(":")[1] for spec in BENCHES}
+    record["crossings"] = {key: run for key, run in record.get("crossings", {}).items() if key.split("@")[0] in shown}
     if found:
         save_record(record)
     write_doc(record)
