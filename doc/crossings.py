@@ -87,6 +87,25 @@ def crossing_config(name):
     return f"crossings/{name}.toml"
 
 
+def crossing_of(row, corners):
+    """The crossing that a row with an `at` of its own holds in CI, or None.
+
+    corners: {corner name: {"vdd": volts, "temp": degrees}}, which the row's at overrides.
+    """
+    at = row.get("at")
+    if not at:
+        return None
+    names = row.get("corners", [])
+    if not isinstance(at, dict) or len(names) != 1 or names[0] not in corners:
+        raise ValueError(f"row {row.get('name')}: a row at a crossing needs one known corner and an at table")
+    point = {key: float(value) for key, value in {**corners[names[0]], **at}.items()}
+    for crossing in CROSSINGS:
+        settings = {key: float(value) for key, value in (setting.split("=") for setting in crossing.at)}
+        if crossing.corner == names[0] and settings == point:
+            return crossing
+    return None
+
+
 # READING A RUN
 def read_figures(text):
     """Every 'name = number' line of a log, as {name: [values in order]}."""
@@ -260,6 +279,13 @@ def crossing_section(record):
              "the crossing's vdd and temp with --at, so it is one run at exactly that crossing. A bench that "
              "has no recorded run is shown as not run. Where a bench prints a figure in both modes, the "
              "fast-mode value comes first. A row that has no figure yet (model_agreement) is not measured.", ""]
+    corners = {corner["name"]: {"vdd": corner["vdd"], "temp": corner["temp"]}
+               for corner in config_entries(crossing_config("alpsar"), "corner")}
+    held = [(row["name"], crossing) for row in config_entries("signoff/alpsar.toml", "spec")
+            if (crossing := crossing_of(row, corners))]
+    if held:
+        lines += ["CI holds these crossings with rows of the project's own:", ""]
+        lines += [f"- {name} at {crossing.words}" for name, crossing in held] + [""]
     missed = misses(record)
     if missed:
         lines += ["Rows missed or runs failed at the crossings:", ""]

@@ -531,3 +531,46 @@ Fix: the MSB step has 180 ns, and the fit's single-exponential check allows a
 49 % miss, because a driver that slews into its tail bends the top of the fit
 window by about a third. The designed drivers' figures were the same in the
 next runs, and the fault gave a figure at every corner.
+
+Top-plate switch past VDD + 0.1 V at ss, 1.08 V, 85 C
+-----------------------------------------------------
+
+At ss, 1.08 V, 85 C with wcs passives the stress bench gave a margin of
+-6.7 mV: the gate-drain voltage of the p-side top-plate switch reached
+1.187 V at 202.9 ns (``signoff sim crossings/alpsar.toml stress --corner
+ss_cold --at temp=85`` on commit 3ea8b13, schematic with the extracted array).
+
+Cause: the top-plate switch's bootstrap drives a single 2 um gate, so its gate
+sits almost a full VDD above vcm. When the bottom plates step in the first slot
+of tracking, the top plate lags vcm through the switch by up to 0.18 V, and that
+lag adds to the boost between gate and drain.
+
+Fix: the top-plate switch is 3 um wide, so the top plate follows vcm more
+closely. The same run then gives 1.130 V on the switch and a margin of +26.8 mV,
+now set by the drivers' enable devices (drain to source, 1.153 V) and the
+bootstrap (1.153 V).
+
+Preamp gain held up by the tail's excess current
+------------------------------------------------
+
+The tail units copied a diode whose drain sat at its own gate voltage (0.11 V
+at ff_hot), while their drains sat at the tail node (0.15 to 0.39 V). In weak
+inversion that made the slow tail 4.66 to 6.27 uA for 5 uA and the fast tail
+44.7 uA at ff_hot (comparator_char on commit 3ea8b13, schematic).
+
+Cascodes alone, with the reference stacked in the same way, brought the slow
+tail to 4.90 to 5.41 uA, but the fast gain then fell to 7.68 at ff_hot and 6.90
+at ff, 1.08 V, 85 C, and the slow gain to 8.13 there. The gain had rested on
+the excess current.
+
+Cause: at the designed current the loads and the pair gave too little gain
+with bcs resistors, and at the low supply the input pair had only 0.10 V from
+tail to drain.
+
+Fix: the pair is 20/0.24 (the gate area of 16/0.3), the cascodes are 48 um, the
+fast loads 26.5k and the cascode bias resistor 70k. The lowest gain over the
+three corners and five crossings is then 8.39 (fast mode at ff, 1.08 V, 85 C),
+with the slow tail at 4.89 to 5.41 uA. A fast load of 28.5k with the former pair
+gave 8.25, but it put the fast output common mode at 0.51 V at ss_cold and
+slowed the latch there from 1.93 to 3.53 ns, against 2.49 ns with the chosen
+sizes.

@@ -99,3 +99,25 @@ def test_a_run_passes_every_setting(monkeypatch, tmp_path):
     assert seen["argv"][-4:] == ["--at", "vdd=1.08", "--at", "temp=85"]
     assert run["command"] == "signoff sim crossings/alpsar.toml stress --corner ss_cold --at vdd=1.08 --at temp=85"
     assert run["failed"] == ["signoff sim printed nothing"]
+
+
+def test_rows_of_the_project_hold_their_crossings():
+    rows = {row["name"]: row for row in crossings.config_entries("signoff/alpsar.toml", "spec")}
+    corners = {corner["name"]: {"vdd": corner["vdd"], "temp": corner["temp"]}
+               for corner in crossings.config_entries("crossings/alpsar.toml", "corner")}
+    assert crossings.crossing_of(rows["switch_stress_ss_low_hot"], corners).name == "ss_low_hot"
+    assert crossings.crossing_of(rows["preamp_gain_ff_low_hot"], corners).name == "ff_low_hot"
+    assert crossings.crossing_of(rows["preamp_gain"], corners) is None
+    # ff_hot is already at 85 C, so this row is ff_hot itself and no crossing
+    assert crossings.crossing_of({"name": "x", "corners": ["ff_hot"], "at": {"temp": 85}}, corners) is None
+    assert crossings.crossing_of({"name": "x", "corners": ["ss_cold"], "at": {"temp": 84}}, corners) is None
+
+
+def test_a_garbled_crossing_row_fails():
+    corners = {"ss_cold": {"vdd": 1.08, "temp": -40}, "ff_hot": {"vdd": 1.32, "temp": 85}}
+    with pytest.raises(ValueError):
+        crossings.crossing_of({"name": "x", "corners": ["ss_cold", "ff_hot"], "at": {"temp": 85}}, corners)
+    with pytest.raises(ValueError):
+        crossings.crossing_of({"name": "x", "corners": ["ss_cold"], "at": "temp=85"}, corners)
+    with pytest.raises(ValueError):
+        crossings.crossing_of({"name": "x", "corners": ["nokit_corner"], "at": {"temp": 85}}, corners)

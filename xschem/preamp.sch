@@ -150,7 +150,7 @@ C {lab_pin.sym} 720 470 2 0 {name=l_720_470 sig_type=std_logic lab=fsource}
 C {lab_pin.sym} 720 530 2 0 {name=l_720_530 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 500 0 0 {name=l_680_500 sig_type=std_logic lab=modeb}
 C {lab_pin.sym} 720 500 2 0 {name=l_720_500 sig_type=std_logic lab=vss}
-T {off in slow mode, so the parked units' sources rise and their 3.4 uA of leakage at ff_hot stops; L=0.13u leaks 12 nA there against 490 nA for a tail unit; costs the fast tail 8 %. In the drains, 2 of 30 mismatch runs stalled at the clock edge} 760 460 0 0 0.2 0.2 {layer=8}
+T {off in slow mode, so the parked units' sources rise and their 3.4 uA of leakage at ff_hot stops; L=0.13u leaks 12 nA there against 490 nA for a tail unit; costs the fast tail 7 %. In the drains, 2 of 30 mismatch runs stalled at the clock edge} 760 460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 620 0 0 {name=MCS l=1u w=64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=21.76p ad=21.76p ps=128.7u pd=128.7u}
