@@ -276,9 +276,10 @@ def crossing_section(record):
              "crossings/alpsar.toml (crossings/cdac.toml for the array), which includes the project's "
              "configuration of the same name and adds the corners ss_cold_bcs and ff_hot_wcs. The other "
              "crossings are tt's extremes ss_cold and ff_hot at another supply or temperature. Every run sets "
-             "the crossing's vdd and temp with --at, so it is one run at exactly that crossing. A bench that "
-             "has no recorded run is shown as not run. Where a bench prints a figure in both modes, the "
-             "fast-mode value comes first. A row that has no figure yet (model_agreement) is not measured.", ""]
+             "the crossing's vdd and temp with --at, so it is one run at exactly that crossing. Because --at "
+             "replaces a row's own at, the rows that CI holds at one crossing are judged here at all five. A "
+             "bench that has no recorded run is shown as not run. Where a bench prints a figure in both modes, "
+             "the fast-mode value comes first.", ""]
     corners = {corner["name"]: {"vdd": corner["vdd"], "temp": corner["temp"]}
                for corner in config_entries(crossing_config("alpsar"), "corner")}
     held = [(row["name"], crossing) for row in config_entries("signoff/alpsar.toml", "spec")
