@@ -12,7 +12,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
 CORES ?= $(shell nproc)
-CROSSINGS ?= alpsar:comparator_char alpsar:stress alpsar:dc
+CROSSINGS ?= alpsar:comparator_char alpsar:model alpsar:stress cdac:array alpsar:dc
 CROSSING_JOBS ?= 3
 
 .PHONY: all netlists rtl synth layout placement plots flow control-layout test check crossings mismatch-corners duty-40 demo clean
