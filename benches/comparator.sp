@@ -4,7 +4,8 @@ comparator: preamp and strongarm offset search in both modes
 
 .control
 let vcm = 0.55
-let steps = 13
+* Nine steps resolve 0.39 mV, so every sample lands within 0.2 mV of a 13-step search.
+let steps = 9
 let span = 0.2
 let mode = 0
 op

@@ -1,5 +1,6 @@
 * OFFSET SEARCH
-* Bisection over 200 mV in 24 uV steps, so that a gross mismatch is measured, not clipped.
+* Bisection over 200 mV, so that a gross mismatch is measured, not clipped. The caller sets
+* the number of steps (13 resolve 24 uV, 9 resolve 0.39 mV).
 * Each step starts from the operating point, with the latch in reset and the preamp settled on
 * its input, so the clock fires 5 ns in and the step ends 10 ns after the edge. The clock is
 * left so for the runs that follow. A step cap of 0.5 ns gave the same offsets as 0.1 ns.

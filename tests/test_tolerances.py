@@ -52,6 +52,26 @@ def test_record_resumes_only_a_deck_that_asks():
     assert text.index("resume") < text.index("wrdata")
 
 
+# COMPARATOR SEARCH
+def control_values(text):
+    """The numbers that a deck's control block sets with let, by name."""
+    control = re.search(r"(?s)\.control\n(.*?)\.endc", text)
+    if not control:
+        raise ValueError("the deck has no control block")
+    return {name: float(value) for name, value in re.findall(r"(?m)^let (\w+) = ([-+.\deE]+)$", control.group(1))}
+
+
+def test_offset_search_spans_200_mv_in_steps_of_at_most_half_a_millivolt():
+    values = control_values((BENCHES / "comparator.sp").read_text())
+    assert values["span"] == pytest.approx(0.2)
+    assert 0.3e-3 < values["span"] / 2 ** values["steps"] < 0.5e-3
+
+
+def test_a_deck_without_a_control_block_fails():
+    with pytest.raises(ValueError):
+        control_values("comparator\nlet steps = 9\n.end\n")
+
+
 # STRESS
 def test_stress_keeps_trtol_1(tmp_path):
     deck, _ = stress.write_deck(tmp_path, "header.spice", "cells.spice", {"vinp"})
