@@ -36,19 +36,12 @@ vslow_src slow_src 0 pwl(0 0 {t0+3.5*tconv} 0 {t0+3.5*tconv+0.5n} {vdd})
 
 * A relative tolerance of 1e-3 halves the run time. At tt the twelve transfer codes
 * came out the same as with 1e-4, and stayed ideal.
-.options reltol=1e-3
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so the deck sets it back.
+* The old array's static error put the fourth input near a code edge, where trtol 7 moved
+* its fast code at tt from 966 to 967. The fixed array gives 967 there at trtol 1, and
+* trtol 7 gave the same eight codes as trtol 1 at tt and ss_cold.
+.options reltol=1e-3 xtrtol=7
 .tran 0.5n {tslow+4*tlong+4*tclk} 0 5n
-
-* SLOW PART AT THE DEFAULT TRTOL
-* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which doubles the points
-* on the idle clock edges of a slow conversion. At trtol 7 the fourth fast code at tt moved
-* from 966 to 967, so the run keeps trtol 1 until the last fast decision has been taken and
-* resumes at 7 a quarter clock into the first slow conversion.
-.csparam tresume={tslow+tclk/4}
-.control
-set resume_xtrtol = 7
-stop when time > $&tresume
-.endc
 
 .include $ROOT/benches/record.spice
 .end

@@ -8,40 +8,19 @@ from benches import stress
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 
-def parameters(text):
-    """The .param values of a deck, evaluated in order, in seconds."""
-    values = {}
-    for line in re.findall(r"(?m)^\.(?:cs)?param (.*)$", text):
-        for name, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
-            expression = re.sub(r"(\d)n\b", r"\1e-9", value.strip("{}"))
-            values[name] = eval(expression, {}, dict(values))
-    return values
-
-
 def options(text):
     return " ".join(re.findall(r"(?m)^\.options (.*)$", text))
 
 
 # CONVERTER DECKS
-@pytest.mark.parametrize("deck", ["dc.sp", "transfer.sp"])
-def test_fast_decks_restore_the_default_trtol(deck):
+@pytest.mark.parametrize("deck", ["dc.sp", "transfer.sp", "modes.sp"])
+def test_converter_decks_restore_the_default_trtol(deck):
     assert "xtrtol=7" in options((BENCHES / deck).read_text())
 
 
-def test_modes_resumes_at_trtol_7_after_the_last_fast_decision():
+def test_modes_runs_at_one_trtol_from_the_start():
     text = (BENCHES / "modes.sp").read_text()
-    assert "xtrtol" not in options(text)
-    values = parameters(text)
-    assert values["tslow"] == pytest.approx(values["t0"] + 4 * 16 * values["tclk"])
-    assert values["tslow"] < values["tresume"] < values["tslow"] + values["tclk"] / 2
-    control = re.search(r"(?s)\.control\n(.*?)\.endc", text).group(1)
-    assert "set resume_xtrtol = 7" in control
-    assert "stop when time > $&tresume" in control
-
-
-def test_modes_stops_before_the_record_runs():
-    text = (BENCHES / "modes.sp").read_text()
-    assert text.index("stop when") < text.index(".include $ROOT/benches/record.spice")
+    assert "resume_xtrtol" not in text and "stop when" not in text
 
 
 def test_record_resumes_only_a_deck_that_asks():
