@@ -41,6 +41,7 @@ TSTOP = T0 + COUNT * TSAMPLE
 # sampled charge must not see.
 STEP = 8
 READ_BEFORE = 1e-9  # before each read slot ends
+STEP_CAP = 1e-9
 SETTLE_LSB = 0.02
 RESIDUE_LSB = 16
 
@@ -156,7 +157,9 @@ def write_deck(folder, header, netlist, vdd):
               f".nodeset v(cmp)=0 v(xcore.cmpb)={vdd}",
               ".options method=gear reltol=1e-4",
               ".save v(vinp) v(vcm) v(trk_top) v(xcore.topp) v(xcore.topn) v(xcore.vgp) v(xcore.vgtp)",
-              f".tran 0.5n {TSTOP:.6g}",
+              # A 1 ns step cap, above the 0.5 ns print step, takes 30 % fewer points and moved
+              # sampling_thd_db by 0.8 dB at most. At 2 ns the run stopped with "timestep too small".
+              f".tran 0.5n {TSTOP:.6g} 0 {STEP_CAP:g}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               "let vinp = v(vinp)", "let vcm = v(vcm)",
               "let sample = v(trk_top)", "let topp = v(xcore.topp)", "let topn = v(xcore.topn)",

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -42,6 +44,13 @@ def test_thresholds_follow_the_source_within_the_range():
     assert centres.size == sampling.COUNT
     assert np.all(np.abs(centres - sampling.source(sampling.edge_times())) <= 5)
     assert np.max(np.abs(centres)) <= 511 - STEP // 2
+
+
+def test_the_deck_caps_the_step_at_1_ns(tmp_path):
+    text = sampling.write_deck(tmp_path, "header.spice", "cells.spice", VDD).read_text()
+    tran = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)$", text)
+    assert float(tran[2]) == pytest.approx(sampling.TSTOP)
+    assert float(tran[3]) == pytest.approx(1e-9)
 
 
 def test_plan_is_coherent():
