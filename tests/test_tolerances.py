@@ -46,6 +46,11 @@ def test_offset_search_spans_200_mv_in_steps_of_at_most_half_a_millivolt():
     assert 0.3e-3 < values["span"] / 2 ** values["steps"] < 0.5e-3
 
 
+def test_each_search_step_runs_15_ns_with_a_2_ns_cap():
+    text = (BENCHES / "comparator_search.spice").read_text()
+    assert re.findall(r"(?m)^\s*tran (.*)$", text) == ["0.5n 15n 0 2n"]
+
+
 def test_a_deck_without_a_control_block_fails():
     with pytest.raises(ValueError):
         control_values("comparator\nlet steps = 9\n.end\n")
