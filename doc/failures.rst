@@ -648,3 +648,65 @@ Tighter settings kept:
   and each time the worst device changed.
 - The control's run over an idle slow slot keeps 1e-4. It takes 348 s, less than
   the run over a fast conversion beside it.
+
+CI past its CPU budget, second round
+------------------------------------
+
+One more stress run (ss_cold at 85 C, about 7.5 minutes) takes the clean-clone
+estimate from about 164 to about 171 run-minutes, above the 170 allowed. We cut
+simulated work again without dropping any row's inputs, corners, samples or modes.
+
+Every bench below was run with ``signoff sim signoff/alpsar.toml BENCH --corner C
+-j 1`` before and after its change, on this design (schematics with the extracted
+array), while other runs shared the machine. A change was kept only where every
+figure stayed within a tenth of its margin to its limit and every code stayed the
+same. Because the load changed between runs, the wall times are rough, so the time
+points that ngspice reports ("No. of Data Rows") are given as well.
+
+- The comparator's offset search takes 9 steps over the same 200 mV instead of 13,
+  so it resolves 0.39 mV, and each step's transient is capped at 2 ns instead of the
+  0.3 ns that ngspice takes from the stop time. The 9 steps alone took 180 s, and a
+  1 ns cap 151 s, both with the offsets of the 2 ns cap. comparator_char shares the
+  search at its own 13 steps and gave exactly the same figures with the cap (11.4 s
+  before, 9.8 s after). A step still counts as undecided when q and qb are less than
+  0.8 VDD apart 10 ns after the edge. The last of the nine steps lies within 0.39 mV
+  of the offset, where the last of thirteen lay within 24 uV, so the count now looks
+  at larger overdrives. It was 0 in every sample before and after.
+- modes runs at trtol 7 from the start. The converter now gives the same eight codes
+  as with the trtol 1 fast part (128, 471, 682 and 967 in both modes).
+- The front end's sampling run in the model bench has a 1 ns step cap. It had been
+  held to the 0.5 ns print step over its whole 3.35 us.
+
+==========  =======  ====================  ====================  ==============================================
+Bench       Corner   Before                After                 Figures after (before)
+==========  =======  ====================  ====================  ==============================================
+comparator  tt, 30   255 s, 78709 points   139 s, 35993 points   every offset within 0.18 mV, worst 5.66 mV
+                                                                 (5.77), no step undecided
+modes       tt       684 s, 28812 points   605 s, 24823 points   the same eight codes, mode difference 0
+modes       ss_cold  518 s, 27672 points   402 s, 24145 points   the same eight codes, mode difference 0
+model       tt       159 s, 9844 points    139 s, 6872 points    sndr 61.070 dB (61.064), sampling_thd
+                                                                 -88.11 dB (-88.03)
+model       ss_cold  178 s, 9647 points    150 s, 6827 points    sndr 61.324 dB (61.327), sampling_thd
+                                                                 -84.41 dB (-85.18)
+model       ff_hot   163 s, 9992 points    142 s, 6966 points    sndr 60.808 dB (60.809), sampling_thd
+                                                                 -87.80 dB (-87.89)
+==========  =======  ====================  ====================  ==============================================
+
+The first after-run of modes at ss_cold took 564 s while six runs shared the
+machine. The model's points are those of the sampling run, which takes 85 % of the
+bench. Scaled to the estimate, these cuts save about 4 run-minutes on the
+comparator, 5 on modes and 2 on the model, about 11 in all.
+
+Tried and not kept:
+
+- A 2 ns step cap on the sampling run stopped with "timestep too small" on vreft at
+  2.90 us (tt).
+- A 1 ns step cap on the settling run saved about 20 % of the mismatch samples'
+  time (tt, four samples and the typical run, 103 s against 84 s) with the same DNL,
+  INL and missing codes, but moved the fitted MSB delay from -2.12 to -1.98 ns and
+  its time constant from 1.745 to 1.716 ns. The fit follows the density of points
+  in its window, and dc's model reads the same settling run, which was not run
+  again, so the settling run keeps its step.
+- In a mismatch sample the settling run takes about 10 s of about 25 s. The rest,
+  not broken down here, holds ngspice's start, the array run (under 1 s) and the
+  model's 655,360 conversions, so no further simulated work was found to cut.
