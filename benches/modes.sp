@@ -40,8 +40,10 @@ vslow_src slow_src 0 pwl(0 0 {t0+3.5*tconv} 0 {t0+3.5*tconv+0.5n} {vdd})
 * The old array's static error put the fourth input near a code edge, where trtol 7 moved
 * its fast code at tt from 966 to 967. The fixed array gives 967 there at trtol 1, and
 * trtol 7 gave the same eight codes as trtol 1 at tt and ss_cold.
+* Every clock edge is a breakpoint, so a step cap of half a clock skips none. It gave the
+* same codes as a 5 ns cap at tt, ss_cold and ff_hot.
 .options reltol=1e-3 xtrtol=7
-.tran 0.5n {tslow+4*tlong+4*tclk} 0 5n
+.tran 0.5n {tslow+4*tlong+4*tclk} 0 25n
 
 .include $ROOT/benches/record.spice
 .end

@@ -672,8 +672,11 @@ points that ngspice reports ("No. of Data Rows") are given as well.
   0.8 VDD apart 10 ns after the edge. The last of the nine steps lies within 0.39 mV
   of the offset, where the last of thirteen lay within 24 uV, so the count now looks
   at larger overdrives. It was 0 in every sample before and after.
-- modes runs at trtol 7 from the start. The converter now gives the same eight codes
-  as with the trtol 1 fast part (128, 471, 682 and 967 in both modes).
+- modes runs at trtol 7 from the start, with a 25 ns step cap as dc and transfer
+  have. The converter gives the same eight codes as with the trtol 1 fast part
+  (128, 471, 682 and 967 in both modes). The cap alone was run side by side with the
+  5 ns cap at tt (497 s against 517 s, 23672 against 24823 points), and gave the
+  same codes at ss_cold and ff_hot (22751 against 24998 points at ff_hot).
 - The front end's sampling run in the model bench has a 1 ns step cap. It had been
   held to the 0.5 ns print step over its whole 3.35 us.
 
@@ -682,8 +685,9 @@ Bench       Corner   Before                After                 Figures after (
 ==========  =======  ====================  ====================  ==============================================
 comparator  tt, 30   255 s, 78709 points   139 s, 35993 points   every offset within 0.18 mV, worst 5.66 mV
                                                                  (5.77), no step undecided
-modes       tt       684 s, 28812 points   605 s, 24823 points   the same eight codes, mode difference 0
-modes       ss_cold  518 s, 27672 points   402 s, 24145 points   the same eight codes, mode difference 0
+modes       tt       684 s, 28812 points   497 s, 23672 points   the same eight codes, mode difference 0
+modes       ss_cold  518 s, 27672 points   454 s, 21972 points   the same eight codes, mode difference 0
+modes       ff_hot                         497 s, 22751 points   the same eight codes, mode difference 0
 model       tt       159 s, 9844 points    139 s, 6872 points    sndr 61.070 dB (61.064), sampling_thd
                                                                  -88.11 dB (-88.03)
 model       ss_cold  178 s, 9647 points    150 s, 6827 points    sndr 61.324 dB (61.327), sampling_thd
@@ -692,10 +696,13 @@ model       ff_hot   163 s, 9992 points    142 s, 6966 points    sndr 60.808 dB 
                                                                  -87.80 dB (-87.89)
 ==========  =======  ====================  ====================  ==============================================
 
-The first after-run of modes at ss_cold took 564 s while six runs shared the
-machine. The model's points are those of the sampling run, which takes 85 % of the
-bench. Scaled to the estimate, these cuts save about 4 run-minutes on the
-comparator, 5 on modes and 2 on the model, about 11 in all.
+At trtol 7 with the 5 ns cap, modes took 605 s (tt), 564 s and 402 s (ss_cold, with
+six and then three runs on the machine) and 493 s (ff_hot). No run of the deck
+before the change was made at ff_hot. The model's points are those of the sampling run, which takes 85 % of the
+bench. Scaled to the estimate (the comparator and the model by their times, modes
+by its time points), these cuts save about 4 run-minutes on the comparator, 7 on
+modes and 2 on the model, about 13 in all. That falls short of the 15 to 20 that
+were wanted. The clean-clone run gives the real figure.
 
 Tried and not kept:
 

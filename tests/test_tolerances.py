@@ -18,6 +18,12 @@ def test_converter_decks_restore_the_default_trtol(deck):
     assert "xtrtol=7" in options((BENCHES / deck).read_text())
 
 
+@pytest.mark.parametrize("deck", ["dc.sp", "transfer.sp", "modes.sp"])
+def test_converter_decks_cap_the_step_at_half_a_clock(deck):
+    tran = re.search(r"(?m)^\.tran 0\.5n \S+ 0 (\S+)$", (BENCHES / deck).read_text())
+    assert tran[1] == "25n"
+
+
 def test_modes_runs_at_one_trtol_from_the_start():
     text = (BENCHES / "modes.sp").read_text()
     assert "resume_xtrtol" not in text and "stop when" not in text
