@@ -8,48 +8,50 @@ from benches import stress
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 
-def parameters(text):
-    """The .param values of a deck, evaluated in order, in seconds."""
-    values = {}
-    for line in re.findall(r"(?m)^\.(?:cs)?param (.*)$", text):
-        for name, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
-            expression = re.sub(r"(\d)n\b", r"\1e-9", value.strip("{}"))
-            values[name] = eval(expression, {}, dict(values))
-    return values
-
-
 def options(text):
     return " ".join(re.findall(r"(?m)^\.options (.*)$", text))
 
 
 # CONVERTER DECKS
-@pytest.mark.parametrize("deck", ["dc.sp", "transfer.sp"])
-def test_fast_decks_restore_the_default_trtol(deck):
+@pytest.mark.parametrize("deck", ["dc.sp", "transfer.sp", "modes.sp"])
+def test_converter_decks_restore_the_default_trtol(deck):
     assert "xtrtol=7" in options((BENCHES / deck).read_text())
 
 
-def test_modes_resumes_at_trtol_7_after_the_last_fast_decision():
-    text = (BENCHES / "modes.sp").read_text()
-    assert "xtrtol" not in options(text)
-    values = parameters(text)
-    assert values["tslow"] == pytest.approx(values["t0"] + 4 * 16 * values["tclk"])
-    assert values["tslow"] < values["tresume"] < values["tslow"] + values["tclk"] / 2
-    control = re.search(r"(?s)\.control\n(.*?)\.endc", text).group(1)
-    assert "set resume_xtrtol = 7" in control
-    assert "stop when time > $&tresume" in control
+@pytest.mark.parametrize("deck", ["dc.sp", "transfer.sp", "modes.sp"])
+def test_converter_decks_cap_the_step_at_half_a_clock(deck):
+    tran = re.search(r"(?m)^\.tran 0\.5n \S+ 0 (\S+)$", (BENCHES / deck).read_text())
+    assert tran[1] == "25n"
 
 
-def test_modes_stops_before_the_record_runs():
-    text = (BENCHES / "modes.sp").read_text()
-    assert text.index("stop when") < text.index(".include $ROOT/benches/record.spice")
+def test_modes_runs_at_one_trtol_from_the_start():
+    text = (BENCHES / "modes.sp").read_text() + (BENCHES / "record.spice").read_text()
+    assert "resume" not in text and "stop when" not in text
 
 
-def test_record_resumes_only_a_deck_that_asks():
-    text = (BENCHES / "record.spice").read_text()
-    block = re.search(r"(?s)\nrun\n(.*?)\nlet ", text).group(1)
-    assert block.strip().startswith("* ")
-    assert "if $?resume_xtrtol" in block and "resume" in block and "delete all" in block
-    assert text.index("resume") < text.index("wrdata")
+# COMPARATOR SEARCH
+def control_values(text):
+    """The numbers that a deck's control block sets with let, by name."""
+    control = re.search(r"(?s)\.control\n(.*?)\.endc", text)
+    if not control:
+        raise ValueError("the deck has no control block")
+    return {name: float(value) for name, value in re.findall(r"(?m)^let (\w+) = ([-+.\deE]+)$", control.group(1))}
+
+
+def test_offset_search_spans_200_mv_in_steps_of_at_most_half_a_millivolt():
+    values = control_values((BENCHES / "comparator.sp").read_text())
+    assert values["span"] == pytest.approx(0.2)
+    assert 0.3e-3 < values["span"] / 2 ** values["steps"] < 0.5e-3
+
+
+def test_each_search_step_runs_15_ns_with_a_2_ns_cap():
+    text = (BENCHES / "comparator_search.spice").read_text()
+    assert re.findall(r"(?m)^\s*tran (.*)$", text) == ["0.5n 15n 0 2n"]
+
+
+def test_a_deck_without_a_control_block_fails():
+    with pytest.raises(ValueError):
+        control_values("comparator\nlet steps = 9\n.end\n")
 
 
 # STRESS
