@@ -24,12 +24,11 @@ checks that the plates take exactly the charge that the drive delivers.
 
 In a mismatch sample every unit cap_cmim takes its own draw, so one run gives
 that sample's capacitances. The extracted wire capacitances carry no mismatch and
-do not follow the capacitor corner, so ``top_ff`` is 134.17 fF at every corner.
+do not follow the capacitor corner, so ``top_ff`` is 60.43 fF at every corner.
 
-- At tt the top plate holds 5.403 % of the groups' capacitance and b15 is the
-  group furthest from its ideal ratio, at +1.83 % (0.037 LSB). The array bench at
-  tt on the same extraction gave 5.405 % and 1.830 % on b15, and its eight codes
-  within 0.0001 LSB of the endpoint errors that these capacitances give.
+- At tt the top plate holds 2.384 % of the groups' capacitance and b13 is the
+  group furthest from its ideal ratio, at -2.12 %. The array bench at tt on the
+  same extraction gave 2.386 % and 2.122 % on b13.
 - Two mismatch samples at tt (``--samples 2``, since signoff refuses 1) moved
   the 20 groups from their nominal values by 1.01 and 0.88 times the rms that
   1 % over the square root of 1.32 um2 per unit predicts.
@@ -88,34 +87,6 @@ LSB residue at 20 ns (LSB)     -0.0018   -0.0017   -0.0020
 LSB residue at 25 ns (LSB)     -0.0015   -0.0020   -0.0016
 LSB step (LSB)                 0.9807    0.9785    0.9790
 =============================  ========  ========  ========
-
-The drivers of the groups of 32 to 256 units (dacdrv_32 to dacdrv_256) then had
-their output devices MPD and MND doubled, to shorten the slew of the drawn
-array. Both columns below come from the settling run of the mismatch bench
-(``signoff sim signoff/alpsar.toml mismatch --samples 0``) at ss_cold, on the
-extracted array with its trim plates, before and after the change. The times
-count from the driver input's edge to the last point of the MSB step's residue
-above each level.
-
-=============================  ===============  ===============
-MSB step at ss_cold            first drivers    doubled
-=============================  ===============  ===============
-delay (ns)                     -0.45            -1.73
-tau (ns)                       2.53             1.98
-residue at 20 ns (LSB)         0.078            -0.017
-residue at 25 ns (LSB)         -0.008           -0.022
-last above 4 LSB (ns)          10.0             6.3
-last above 1 LSB (ns)          13.2             9.1
-last above 0.1 LSB (ns)        19.3             13.5
-=============================  ===============  ===============
-
-At tt the doubled drivers give an MSB delay of -2.12 ns and a tau of 1.74 ns.
-The overshoot after the tail grows to 0.022 LSB and takes about 65 ns to fall
-below 0.01 LSB, far inside the plan's 0.2 LSB for settling in the last stage.
-With the doubled drivers the stress bench gave a switch stress margin of
-8.3 mV at ss_cold, 27.3 mV at tt and 15.3 mV at ff_hot, with the worst driver
-device at 1.159 V at ss_cold and 1.405 V at ff_hot. The crossings with the first drivers had given 1.159 V at
-ss_cold_bcs and 1.405 V at ff_hot_wcs.
 
 Preamp
 ------

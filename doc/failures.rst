@@ -561,23 +561,26 @@ array bench (extracted) now gives 0.0106 LSB at tt, 0.0097 at ss_cold and 0.0116
 at ff_hot. The guard adds about 74 fF from the top plate to vss, so the top share
 in the same runs rose from 2.39 % to 5.41 % at tt (5.00 % at ss_cold, 5.89 % at
 ff_hot).
+Wider drivers for the large groups
+----------------------------------
 
-Driver fault at a tenth of the doubled pull-up went unseen
-----------------------------------------------------------
+At ss_cold the first move after the drivers take the array slewed for about
+8 ns before it settled. The drivers of weight 32 to 256 were tried with their
+output devices (MPD and MND) doubled. In the settling run at ss_cold (mismatch
+bench, ``--samples 0``) the MSB step's time constant fell from 2.53 to 1.98 ns,
+and it came within 1 LSB 9.1 ns after the edge against 13.2 ns. Stress at the
+three corners and the supply current at tt held.
 
-After the drivers of weight 32 to 256 were doubled, the planted fault that enters
-the weight-256 pull-up at a tenth of its width (0.6 um for 6 um) no longer made
-the model miss codes. On a patched copy the settling run at tt gave an MSB delay
-of 4.48 ns and a tau of 4.51 ns, and missing_codes_typical read 0 (mismatch
-bench, ``--samples 0``).
+In the clean-clone run on commit 39482f5, mismatch sample 10 at ff_hot then
+stopped, because the MSB tail was no longer one exponential (the fit missed a point
+by 51 %, against the 49 % that the settling fit allows). The residue overshot to
+-0.076 LSB about 12 ns after the edge and returned to zero over the next 150 ns,
+which a dead time and one time constant do not describe.
 
-Cause: the fault had been sized against the first drivers. A tenth of the doubled
-pull-up is as wide as a fifth of the first one, and the redundancy of the middle
-stage absorbs what it leaves.
-
-Fix: the fault enters 0.3 um, a twentieth of the new width, as the first fault
-did in absolute terms. On a patched copy it gives an MSB delay of 10.9 ns and a
-tau of 8.2 ns at tt (19.9 ns of delay at ss_cold), and 62 missing codes at tt.
+Fix: none yet. The drivers are back at their first sizes, whose tails the model
+describes at every corner and sample. A driver that settles faster without the
+overshoot, or a settling model with a second, slow term, is the next try
+(signoff/pending, cdac-settling).
 
 CI past its CPU budget
 ----------------------

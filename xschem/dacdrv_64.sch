@@ -102,22 +102,22 @@ C {lab_pin.sym} 1220 540 0 0 {name=l75 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1260 570 0 0 {name=l76 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1260 540 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {width scaled with weight, 0.4 ns tracking at ss_cold for 256} 1300 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 540 0 0 {name=MPD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 540 0 0 {name=MPD l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+as=0.255p ad=0.255p ps=2.18u pd=2.18u}
 C {lab_pin.sym} 1520 570 0 0 {name=l78 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1480 540 0 0 {name=l79 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1520 510 0 0 {name=l80 sig_type=std_logic lab=vreft}
 C {lab_pin.sym} 1520 540 0 0 {name=l81 sig_type=std_logic lab=vdd}
 T {three times the NMOS for its lower mobility and body effect} 1560 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MND l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.085p ad=0.085p ps=1.18u pd=1.18u}
 C {lab_pin.sym} 220 730 0 0 {name=l82 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 180 760 0 0 {name=l83 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 220 790 0 0 {name=l84 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 220 760 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {scaled with weight, doubled for a 2 ns settling time constant at ss_cold} 260 720 0 0 0.2 0.2 {}
+T {scaled with weight, below 1 ns with the shared 200 Ohm} 260 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 460 760 0 0 {name=CPBP model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 460 730 0 0 {name=l86 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 460 790 0 0 {name=l87 sig_type=std_logic lab=vss}
