@@ -83,7 +83,8 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs at once, each with every core, so that the small ones fill the
-# gaps of the large one. Each log is printed once its run has ended.
+# gaps of the large one. Each log is printed once its run has ended. times writes to a file,
+# because in a pipe it would run in a subshell and report no children.
 check: test
 	@mkdir -p build/check; status=0; pids=""; \
 	for config in $(CONFIGS); do \
@@ -95,7 +96,8 @@ check: test
 	  cat build/check/$${entry#*:}.log; \
 	done; \
 	$(PYTHON) .ci/run_times.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
-	times | tail -n 1 | awk '{ split($$1, user, "m"); split($$2, kernel, "m"); \
+	times > build/check/times.txt; \
+	tail -n 1 build/check/times.txt | awk '{ split($$1, user, "m"); split($$2, kernel, "m"); \
 	  printf "  %8.1f min  CPU time of every sign-off run, user and system\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60 }'; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
