@@ -24,11 +24,13 @@ checks that the plates take exactly the charge that the drive delivers.
 
 In a mismatch sample every unit cap_cmim takes its own draw, so one run gives
 that sample's capacitances. The extracted wire capacitances carry no mismatch and
-do not follow the capacitor corner, so ``top_ff`` is 60.43 fF at every corner.
+do not follow the capacitor corner, so ``top_ff`` is 134.2 fF at every corner, of
+which the vss guard between the core and the dummy band takes about 74 fF.
 
-- At tt the top plate holds 2.384 % of the groups' capacitance and b13 is the
-  group furthest from its ideal ratio, at -2.12 %. The array bench at tt on the
-  same extraction gave 2.386 % and 2.122 % on b13.
+- At tt the top plate holds 5.41 % of the groups' capacitance (model bench, and
+  the array bench on the same extraction, in the clean-clone run on e44ed94).
+  The array bench converts its eight codes in this view of the array too, and
+  the two static errors agree within 0.0002 LSB at every corner.
 - Two mismatch samples at tt (``--samples 2``, since signoff refuses 1) moved
   the 20 groups from their nominal values by 1.01 and 0.88 times the rms that
   1 % over the square root of 1.32 um2 per unit predicts.
@@ -62,9 +64,9 @@ when the record moves on. The 180 ns of the MSB step leave room for a tail of up
 to about 12 ns. The attenuation is the MSB step over its ideal
 0.4 V, and the LSB step is given in LSB of that attenuated step.
 
-The figures below were measured with the LSB step at 62 ns and the run ending at
-102 ns, before the MSB step was given 180 ns. The run uses reltol 1e-5 and vntol
-0.1 uV. At tt the tails moved against these
+The figures below come from the model bench in the clean-clone run on commit
+e44ed94 (extracted array with its guard and trim plates). The run uses reltol
+1e-5 and vntol 0.1 uV, and the next sentences hold for the first array. At tt the tails moved against these
 by at most 0.016 LSB at reltol 1e-4, 0.009 LSB at 3e-5, and 0.001 LSB at 1e-5
 with vntol at 1 uV. At ss_cold the MSB step takes 10 ns to come within 4 LSB,
 where the window opens. The MSB delay comes out negative at every corner,
@@ -76,16 +78,16 @@ over tens of nanoseconds, so the measured residues at 25 ns lie below the fit's
 =============================  ========  ========  ========
 Figure                         tt        ss_cold   ff_hot
 =============================  ========  ========  ========
-attenuation                    0.9548    0.9579    0.9516
-MSB delay (ns)                 -3.27     -1.11     -3.11
-MSB tau (ns)                   2.360     2.610     2.079
-MSB residue at 20 ns (LSB)     0.0065    0.0789    -0.0004
-MSB residue at 25 ns (LSB)     -0.0049   0.0012    -0.0036
-LSB delay (ns)                 2.30      2.96      2.11
-LSB tau (ns)                   2.147     2.272     1.985
-LSB residue at 20 ns (LSB)     -0.0018   -0.0017   -0.0020
-LSB residue at 25 ns (LSB)     -0.0015   -0.0020   -0.0016
-LSB step (LSB)                 0.9807    0.9785    0.9790
+attenuation                    0.9247    0.9275    0.9212
+MSB delay (ns)                 -3.62     -1.85     -2.96
+MSB tau (ns)                   2.458     2.817     2.068
+MSB residue at 20 ns (LSB)     0.0172    0.1123    -0.0036
+MSB residue at 25 ns (LSB)     0.0018    0.0163    -0.0073
+LSB delay (ns)                 2.30      2.92      2.10
+LSB tau (ns)                   2.181     2.363     2.008
+LSB residue at 20 ns (LSB)     -0.0011   0.0003    -0.0016
+LSB residue at 25 ns (LSB)     -0.0011   -0.0007   -0.0013
+LSB step (LSB)                 1.0040    1.0055    1.0020
 =============================  ========  ========  ========
 
 Preamp
@@ -105,15 +107,18 @@ The noise runs must report the Sparse solver, since KLU breaks .noise, and a
 1 pF capacitor behind the kit's rppd must show the same kT/C as behind an ideal
 resistor within 2 %, or the function fails.
 
+The figures below come from the model bench in the clean-clone run on commit
+e44ed94, with the cascoded tails.
+
 =========================================  ===============  ===============  ===============
 Figure, fast / slow                        tt               ss_cold          ff_hot
 =========================================  ===============  ===============  ===============
-gain                                       9.93 / 11.77     11.84 / 14.56    8.62 / 10.23
-bandwidth (MHz)                            149.7 / 17.96    133.5 / 16.09    170.1 / 20.22
-noise, 1 kHz to 10 GHz (uV)                132.8 / 100.1    107.0 / 79.1     158.4 / 119.1
-noise bandwidth (MHz)                      223.5 / 27.26    200.1 / 24.59    253.4 / 30.59
-noise, 1 kHz to noise bandwidth (uV)       131.2 / 96.5     106.1 / 77.0     155.9 / 114.1
-output common mode (V)                     0.701 / 0.741    0.619 / 0.654    0.800 / 0.841
+gain                                       10.81 / 11.14    14.21 / 15.56    8.88 / 9.04
+bandwidth (MHz)                            103.9 / 13.87    91.9 / 12.42     119.0 / 15.67
+noise, 1 kHz to 10 GHz (uV)                110.0 / 90.4     85.4 / 67.0      134.9 / 112.6
+noise bandwidth (MHz)                      154.8 / 20.81    138.3 / 18.88    175.9 / 23.30
+noise, 1 kHz to noise bandwidth (uV)       109.4 / 87.1     85.8 / 65.5      133.3 / 107.4
+output common mode (V)                     0.686 / 0.771    0.546 / 0.628    0.822 / 0.903
 =========================================  ===============  ===============  ===============
 
 Latch noise
@@ -140,16 +145,16 @@ brings dp and dn out as ports of a copy of the netlist's own strongarm.
 ===========================================  ===============  ===============  ===============
 Figure, fast / slow common mode              tt               ss_cold          ff_hot
 ===========================================  ===============  ===============  ===============
-gm of one input device at the start (mS)     0.655 / 0.718    0.380 / 0.448    0.832 / 0.876
-integration phase (ps)                       227 / 223        395 / 373        154 / 152
-integration time (ps)                        30.3 / 26.4      92.6 / 71.8      16.2 / 15.1
-noise bandwidth (GHz)                        16.5 / 18.9      5.40 / 6.96      30.8 / 33.2
-noise estimate at the latch input (uV)       858 / 875        578 / 600        1129 / 1142
+gm of one input device at the start (mS)     0.632 / 0.761    0.238 / 0.397    0.856 / 0.937
+integration phase (ps)                       229 / 220        505 / 389        153 / 151
+integration time (ps)                        32.1 / 24.2      190.6 / 86.5     15.6 / 13.7
+noise bandwidth (GHz)                        15.6 / 20.7      2.62 / 5.78      32.1 / 36.5
+noise estimate at the latch input (uV)       851 / 888        517 / 584        1136 / 1159
 ===========================================  ===============  ===============  ===============
 
-Divided by the preamp's gain, the fast-mode estimate is 86 uV at tt, 49 uV at
-ss_cold and 131 uV at ff_hot at the preamp's input. Added to the preamp's noise
-from 1 kHz to 10 GHz, that gives 158 uV, 118 uV and 205 uV.
+Divided by the preamp's gain, the fast-mode estimate is 79 uV at tt, 36 uV at
+ss_cold and 128 uV at ff_hot at the preamp's input. Added to the preamp's noise
+from 1 kHz to 10 GHz, that gives 135 uV, 93 uV and 186 uV (model bench, same run).
 
 Run times
 ---------

@@ -187,45 +187,45 @@ array, or from the schematic alone.
      - Source
    * - SNDR, fast, 600.3 kHz full scale (model)
      - at least 55 dB
-     - 59.93 dB
-     - 60.26 dB
-     - 59.43 dB
+     - 61.28 dB
+     - 61.44 dB
+     - 60.92 dB
      - model, one fixed draw of unit mismatch
    * - ENOB, fast (model)
      -
-     - 9.66
-     - 9.72
-     - 9.58
+     - 9.89
+     - 9.91
+     - 9.83
      - model
    * - SFDR, fast (model)
      -
-     - 73.9 dB
-     - 74.6 dB
-     - 73.8 dB
+     - 83.8 dB
+     - 81.6 dB
+     - 84.1 dB
      - model
    * - THD, fast (model)
      -
-     - -70.3 dB
-     - -70.6 dB
-     - -70.2 dB
+     - -80.7 dB
+     - -78.9 dB
+     - -81.1 dB
      - model
    * - SNDR, slow, 75.0 kHz full scale (model)
      -
-     - 60.12 dB
-     - 60.48 dB
-     - 59.81 dB
+     - 61.27 dB
+     - 61.57 dB
+     - 60.90 dB
      - model
    * - DNL, worst of 10 mismatch samples (mismatch)
      - at most 0.9 LSB
-     - 0.578 LSB
-     - 0.541 LSB
-     - 0.625 LSB
+     - 0.220 LSB
+     - 0.220 LSB
+     - 0.224 LSB
      - model, kit mismatch of the extracted array
    * - INL, worst of 10 mismatch samples (mismatch)
      -
-     - 0.676 LSB
-     - 0.647 LSB
-     - 0.717 LSB
+     - 0.198 LSB
+     - 0.194 LSB
+     - 0.202 LSB
      - model
    * - Missing codes (mismatch)
      - none
@@ -235,70 +235,70 @@ array, or from the schematic alone.
      - model
    * - Static error after an endpoint fit, eight inputs (dc)
      - at most 2 LSB
-     - 1 LSB
-     - 1 LSB
-     - 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
      - transistors, extracted array
    * - Model against transistors, eight codes (dc)
      - at most 1 LSB
-     - 1 LSB
-     - 1 LSB
-     - 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
      - model and transistors
    * - Slow against fast codes, four inputs (modes)
      - at most 1 LSB
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - 0 LSB
      - transistors, extracted array
    * - Sampling distortion, harmonics 2 to 5 (model bench's sampling run)
      - at most -62.6 dB
-     - -71.1 dB
-     - -71.5 dB
-     - -70.4 dB
+     - -88.1 dB
+     - -84.8 dB
+     - -87.8 dB
      - transistors, extracted array
    * - Comparator noise at its input, fast (model)
      -
-     - 158 uV
-     - 118 uV
-     - 206 uV
+     - 135 uV
+     - 93 uV
+     - 186 uV
      - schematic .noise, the latch's part an estimate
    * - kT/C noise at the input (model)
      -
-     - 0.037 LSB
-     - 0.031 LSB
-     - 0.042 LSB
+     - 0.038 LSB
+     - 0.032 LSB
+     - 0.043 LSB
      - model, from the extracted array
    * - Top-plate parasitic over the array (model bench's array run)
      - at most 15 %
-     - 2.39 %
-     - 2.21 %
-     - 2.59 %
+     - 5.41 %
+     - 5.00 %
+     - 5.89 %
      - extracted array
    * - Preamp gain, fast / slow (model bench)
      - at least 8
-     - 9.93 / 11.77
-     - 11.84 / 14.56
-     - 8.62 / 10.23
+     - 10.81 / 11.14
+     - 14.21 / 15.56
+     - 8.88 / 9.04
      - schematic
    * - Preamp bandwidth, fast / slow (model bench)
      -
-     - 150 / 18 MHz
-     - 134 / 16 MHz
-     - 170 / 20 MHz
+     - 104 / 13.9 MHz
+     - 92 / 12.4 MHz
+     - 119 / 15.7 MHz
      - schematic
    * - Array settling time constant, MSB / LSB half group (model bench)
      -
-     - 2.28 / 2.16 ns
-     - 2.51 / 2.33 ns
-     - 2.02 / 1.99 ns
+     - 2.46 / 2.18 ns
+     - 2.82 / 2.36 ns
+     - 2.07 / 2.01 ns
      - transistors, extracted array
 
-The comparator offset without trim stayed within -4.43 to +5.77 mV in 30
+The comparator offset without trim stayed within -6.45 to +5.66 mV in 30
 mismatch samples at tt (comparator, schematic), against 15 mV. The static error
-of the dc row is in LSB after the endpoint fit. Its one-LSB errors and the model's
-one-LSB difference both come from the input at 484.5 LSB, which the transistors
-convert to 995 and the model to the ideal 996.
+of the dc row is in LSB after the endpoint fit. Every dc code is the ideal one at
+every corner, on the transistors and in the model, and the extracted array alone
+stays within 0.012 LSB of its endpoint line (array bench).
 
 The model takes its parameters at each corner from block simulations that the
 same bench makes: the capacitances of the extracted arrays, the settling of an
@@ -321,17 +321,22 @@ Supply and reference currents
      - Slow
      - Source
    * - Supply, analog blocks, bias and control
-     - 112.8 uA
-     - 36.0 uA
+     - 112.2 uA
+     - 34.0 uA
      - transistors (current, current_slow)
    * - Limit
      - 250 uA
      - 40 uA (stretch)
      -
    * - References
-     - 9.39 uA
+     - 9.37 uA
      - not simulated
      - transistors (current)
+
+The fast figure adds a run of the analog blocks with the control in d_cosim
+(57.8 uA) to a run of the synthesized control alone over one fast conversion
+(54.3 uA). The slow figure adds the analog blocks over a whole slow conversion
+(21.6 uA) to the control's energy per conversion and per idle clock (12.4 uA).
 
 The slow mode switches the same charge once a conversion, so its reference
 current should be near an eighth of the fast mode's, but no bench measures it.
@@ -348,7 +353,9 @@ Layout
 
 The capacitor array is drawn in Magic (layout/cdac.tcl) as 34 x 34 units at a
 2.61 um pitch, with the 20 half groups placed point-symmetric about the centre
-and a ring of dummies. The control is placed and routed by the kit's OpenROAD
+and a ring of dummies. A vss line in Metal5 keeps the edge units from coupling to
+the dummy band, and Metal4 trim plates on single lanes give every half group of 8
+units or more the same coupling to the top plate per unit. The control is placed and routed by the kit's OpenROAD
 flow (flow/run.py).
 
 .. image:: cdac_placement.png
@@ -370,18 +377,7 @@ run of the README.
 Rows not met
 ------------
 
-Every row of the specification is met at the three corners. These items stay
-open in signoff/pending, each with its figure:
-
-- The drawn array's uneven bottom-to-top coupling leaves the array bench 0.47 to
-  0.55 LSB off the endpoint line against the plan's 0.3 LSB for coupling. It is
-  also the largest term of the model's distortion.
-- At the crossing ff, 1.08 V, 85 C with bcs passives the preamp's fast gain is
-  7.98 against the plan's 8, and dc stopped in the solver there.
-- At the crossing ss, 1.08 V, 85 C with wcs passives one switch device sees
-  6.7 mV more than the corner's VDD + 0.1 V.
-- The preamp's slow tail carries 4.66 to 6.27 uA for a 5 uA copy.
-- At ss_cold the first move after the drivers take the array slews for about
-  8 ns before it settles with a time constant near 3 ns, the plan's figure. The
-  redundant first decisions absorb what is left.
-- The routed control holds 487 kit cells against the plan's 400.
+Every row of the specification is met at the three corners, and the project's
+own rows at the crossings ss, 1.08 V, 85 C and ff, 1.08 V, 85 C are met in CI.
+signoff/pending holds only the parts not built yet: the drawn comparator, the
+input multiplexer and the foreground calibration.

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed against the specification before design work started, and a
 second reading added one case on the order of the sampling switches (R8). The
-review of the first circuit added R9 to R11, and the review of the plan for the
-drawn array, the model and the logic flow added R12 to R16. Each finding below
+review of the first circuit added R9 to R11, the review of the plan for the
+drawn array, the model and the logic flow added R12 to R16, and the review of the
+specification as built and of the plan for the work after it added R17 to R23. Each finding below
 holds for the design as it was then, and the fix is in the design. The last column
 names the test or run that covers it, or says that the part is not built yet.
 
@@ -172,3 +173,82 @@ names the test or run that covers it, or says that the part is not built yet.
        capacitances and the settling alone, and dc adds the array, settling,
        preamp and latch runs to its converter run.
      - CI run times in the README
+   * - R17
+     - The drawn array is 0.47 to 0.55 LSB off its endpoint line because its
+       half groups couple unevenly to the top plate (11.7 % of their own
+       capacitance for b10 and b11, 14.2 % for b2). Codes near the top of the
+       range land one low (995 for 996 in dc, 966 for 967 in modes), so
+       dc_endpoint, mode_match at ss_cold and model_agreement sit at their limits,
+       and the model, which converts to 996, does not see the error.
+     - serious (margin of three rows)
+     - Each edge unit coupled about 0.4 fF to the dummy band on the top net, and
+       the lanes and buses added 0.016 to 0.025 fF a unit unevenly. A vss line
+       in Metal5 now separates the core from the dummy band, and sixteen Metal4
+       trim plates on single lanes, sized by layout/trim.py from the extraction,
+       bring every half group of 8 units or more to the same coupling per unit.
+       The model's array is each group's capacitance to the top plate from an AC
+       run on the same extracted netlist.
+     - The project's own rows array_coupling (at most 0.3 LSB) and
+       array_model_agreement (at most 0.1 LSB) on the array bench at every
+       corner; dc_endpoint, model_agreement and mode_match at every corner
+   * - R18
+     - At ss, 1.08 V, 85 C with wcs passives a switch device saw 1.187 V against
+       1.18 V, and the crossing record still held a dc failure at ff, 1.08 V,
+       85 C that predates dc's relative tolerance of 3e-4.
+     - serious (reliability, a stale record)
+     - The top-plate switches are 3 um wide, so the top plate follows VCM
+       closely while the bottom plates step early in tracking. The preamp's tail
+       units each have a cascode biased from a stacked copy of the reference, so
+       their drains sit where the diode's does, and the pair, cascodes and loads
+       were resized for a fast gain of at least 8. make crossings ran again on
+       the design as it stands.
+     - The project's own rows switch_stress_ss_low_hot (stress at ss, 1.08 V,
+       85 C) and preamp_gain_ff_low_hot (comparator_char at ff, 1.08 V, 85 C) in
+       CI; every bench of the crossing record at the five crossings
+       (doc/crossings.rst)
+   * - R19
+     - A calibrated code rounded back to ten bits cannot move a code edge, since
+       the finest step is one LSB, so two neighbouring search paths offset by
+       +0.46 and +0.54 LSB would leave a code 0.08 LSB wide (DNL -0.92 LSB).
+     - serious
+     - dout stays the overlap addition, and the calibrated value leaves on its own
+       output with three fractional bits, judged by INL and SNDR.
+     - Not built yet (foreground calibration)
+   * - R20
+     - An SNDR row of 60.5 dB after calibration lies above the noise budget of
+       59.9 dB, and calibration removes weight errors, not noise.
+     - serious (a row that could never be met)
+     - The calibrated SNDR must be no lower than the uncalibrated one, and no row
+       is set above the noise budget.
+     - Not built yet (foreground calibration)
+   * - R21
+     - A serial load of 48 bits cut off after 47 shifts turns -0.375 LSB into
+       +3.75 LSB and the next word into -3.875 LSB while valid is high, and a
+       second clock for the shift chain escapes the clock tree and hold checks.
+     - serious
+     - Word-addressed writes on clk, each word whole, applied at the next slot 0
+       and read back.
+     - Not built yet (foreground calibration)
+   * - R22
+     - CI already took 215 to 240 CPU minutes, and the additions (about 45)
+       would take it to about 41 minutes on 8 cores. Splitting the slow
+       conversions into processes spreads the work without reducing it.
+     - serious (CI)
+     - ngspice lowers trtol from 7 to 1 in every deck with XSPICE devices, so the
+       converter decks set xtrtol back to 7 with a 25 ns step cap, which gave
+       the same codes. current is summed from a run of the analog blocks with
+       the control in d_cosim and a run of the synthesized control alone, as
+       current_slow is. The offset search takes nine steps over the same
+       200 mV, and the sampling run has a 1 ns step cap. The channel change
+       inside dc with scan on comes with the input multiplexer, which is not
+       built yet.
+     - make check's run times and CPU time, recorded in the README;
+       doc/failures.rst holds each cut with its runs before and after
+   * - R23
+     - Summing the eight calibration words at once costs about 260 cells of
+       adders, since the kit has no full-adder cell, and with its registers the
+       extra logic reaches about 425 cells against a 250 cell budget.
+     - medium
+     - The correction is accumulated over the last slots, within a budget of
+       300 cells, with slack and the logic's current checked again.
+     - Not built yet (foreground calibration)

@@ -311,7 +311,9 @@ Fix: current and the two control runs of current_slow keep 1e-4. The analog run 
 current_slow, whose control is in d_cosim, runs at 1e-3, which took it from 236 s
 to 117 s with every charge within 0.06 % of its value at 1e-4. The three runs of
 current_slow now run side by side, so the bench lasts as long as its control run
-over a fast conversion.
+over a fast conversion. The control runs over a fast conversion later moved to
+3e-4, and current was split into the same two kinds of run (note "CI past its CPU
+budget" below).
 
 Preamp gain in slow mode at ff_hot
 ----------------------------------

@@ -49,9 +49,16 @@ The capacitor array is drawn by layout/cdac.tcl (`make layout`, GDS in
 build/layout). It holds 34 x 34 units at a 2.61 um pitch, with the 20 half groups
 placed point-symmetric about the centre, one TopMetal1 sheet as the top plate, a
 ring of dummies shorted on the top net, a Metal3 lane for each group in each
-column and a p+ substrate ring. signoff/cdac.toml judges it alone (DRC in the
+column and a p+ substrate ring. A vss line in Metal5 runs between the core and the
+dummy band, so that no edge unit couples to the band, and sixteen Metal4 trim
+plates on single lanes give every half group of 8 units or more the same coupling
+to the top plate per unit. layout/trim.py sizes the trim plates from repeated
+extractions and writes their table into layout/cdac.tcl. signoff/cdac.toml judges it alone (DRC in the
 kit's deck, LVS, extraction, the array bench and the kit rules that
-layout/rules.py measures). The picture below shows the groups as traced from the
+layout/rules.py measures). The array bench also converts the same eight codes in
+the model's view of the array, each group's capacitance to the top plate from an
+AC run on the same extraction, and holds the two static errors within 0.1 LSB of
+each other. The picture below shows the groups as traced from the
 GDS (`make placement`).
 
 ![Placement of the half groups](doc/cdac_placement.png)
@@ -65,8 +72,8 @@ at the slow and fast corners. flow/run.py then times the final database with
 OpenSTA, one corner a run with a 5 % derate, also at 40 MHz at the slow corner,
 and measures the routed GDS with layout/rules.py. The clock tree buffers the 64
 registers behind the slot clock gate in three levels of four. The flow's synthesis
-maps the control to 375 cells, and the routed block holds 487 with its port,
-fanout, hold and clock buffers. The bench flow in signoff/alpsar.toml runs the
+maps the control to 375 cells, within the plan's 400 for the synthesized control,
+and the routed block holds 487 with its port, fanout, hold and clock buffers. The bench flow in signoff/alpsar.toml runs the
 same script in its own folder, in about 3 minutes on one core. The picture is
 drawn from the routed GDS by `make control-layout`.
 
@@ -78,7 +85,9 @@ alpsar/model.py models one conversion as the circuit makes it. The input is held
 with the front end's sampled error and the kT/C of both top plates. The
 comparator then sees, at each strobe, the threshold that the half groups' own
 capacitances give (top-plate parasitic included), less the residue of every
-past move, and adds its offset and noise. The search, the carry and all-ones
+past move, and adds its offset and noise. The half groups' capacitances come
+from an AC run on the extracted array, so they carry its coupling to the top
+plate. The search, the carry and all-ones
 rules, the overlap addition and the clamp are those of the search reference
 (alpsar/search.py) that the control is checked against. A move's residue is a
 dead time and one time constant, interpolated in the logarithm of the weight
@@ -91,65 +100,70 @@ needs, at its own corner (alpsar/blocks.py, methods in doc/blocks.rst):
 |---|---|---|
 | model | the front end's sampling run (11 samples of a full-scale sine, extracted array), the arrays' capacitances, MSB and LSB settling, the preamp in both modes and the latch | 4096 samples at 600.3 kHz, fast and slow mode, one fixed draw of unit mismatch |
 | mismatch | both arrays' capacitances in one run under the kit's mismatch, MSB and LSB settling | sine histogram of 655,360 samples, 0.1 LSB of DNL resolution |
-| dc | its converter run on transistors, then the arrays, settling, preamp and latch | the same eight inputs, code by code |
+| dc | its converter run on transistors, then the arrays, settling, and the preamp and latch in fast mode | the same eight inputs, code by code |
 
 The code density (alpsar/density.py), the sine fit (alpsar/sinefit.py) and the
 code files that both read (alpsar/codes.py) are product code with tests.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 5237837
-(signoff run on both configurations). The array is extracted in every converter
-bench, in the model's block runs and in the array bench, and the other blocks are
-their schematics (signoff's table says "on the schematic" for every row of the
-models configuration). The worst corner is given where a row runs at several.
+The figures below come from the clean-clone run of `.ci/run` on commit e44ed94
+(signoff run on both configurations, SIGNOFF PASS for each). The array is
+extracted in every converter bench, in the model's block runs and in the array
+bench, and the other blocks are their schematics (signoff's table says "on the
+schematic" for every row of the models configuration). The worst corner is given
+where a row runs at several. Rows marked own are the project's own.
 doc/datasheet.rst gives the figures corner by corner.
 
 | Row | Limit | Worst (where) | Range | Source and bench |
 |---|---|---|---|---|
-| dc_endpoint | at most 2 LSB | 1 LSB (every corner) | | transistors, dc |
-| transfer_typical | at most 2 LSB | 0 LSB (tt) | | transistors, transfer |
-| mode_match | at most 1 LSB | 1 LSB (ss_cold) | 0 to 1 LSB | transistors, modes |
-| comparator_offset, 30 samples | within 15 mV | 5.77 mV (tt sample 28) | -4.43 to +5.77 mV | schematic, comparator |
-| supply_fast | at most 250 uA | 112.8 uA (tt) | | transistors with the synthesized control, current |
-| reference_current | reported | 9.39 uA (tt) | | transistors, current |
-| supply_slow (stretch) | at most 40 uA | 36.0 uA (tt) | | transistors, current_slow |
-| model_agreement | at most 1 LSB | 1 LSB (every corner) | | model and transistors, dc |
-| sndr | at least 55 dB | 59.43 dB (ff_hot) | 59.43 to 60.26 dB | model, model |
-| sndr_stretch | at least 58 dB | as sndr | | model, model |
-| dnl, 10 samples a corner | at most 0.9 LSB | 0.625 LSB (ff_hot sample 10) | 0.415 to 0.625 LSB | model, mismatch |
-| missing_codes, 10 samples a corner | none | 0 | | model, mismatch |
-| missing_codes_typical (own) | none | 0 (tt) | | model, mismatch |
-| logic_bench | no failure | 0 failures in 5279 conversions | | RTL in Icarus, logic |
-| logic_reset | no unknown output | 0 (synthesized netlist and RTL) | | kit cells' Verilog, reset |
-| flow_violations | none | 0 | | routed control, flow |
-| flow_setup_slack | at least 0 | +2.86 ns | | routed control at slow and fast, 5 % derate, flow |
-| flow_hold_slack | at least 0 | +0.10 ns | | routed control at slow and fast, 5 % derate, flow |
-| switch_stress (own) | margin at least 0 | +7.6 mV (ss_cold) | +7.6 to +26.8 mV | transistors, stress |
-| sampling_thd (own) | at most -62.6 dBc | -70.4 dBc (ff_hot) | -71.5 to -70.4 dBc | transistors, the model bench's sampling run |
-| comparator_systematic_offset (own) | within 3 mV | 0.012 mV (tt) | | schematic, comparator_char |
-| preamp_gain (own) | at least 8 | 8.62 (ff_hot) | 8.62 to 14.56 | schematic, comparator_char |
-| preamp_noise (own, estimate from .noise) | at most 300 uV | 158 uV (ff_hot) | 79 to 158 uV | schematic, comparator_char |
-| comparator_resolve (own) | at most 5 ns | 1.93 ns (ss_cold) | 0.60 to 1.93 ns | schematic, comparator_char |
-| control rules, fanout (own) | no violation, fanout at most 8 | 0 violations, fanout 8 | LU.b examined 3667 shapes, M1.e 1280, M5.e 140 | routed control GDS, flow |
-| array_endpoint | at most 2 LSB | 0.547 LSB (ff_hot) | 0.466 to 0.547 LSB | extracted, array |
-| array_top_share (own) | at most 15 % | 2.59 % (ff_hot) | 2.21 to 2.59 % | extracted, array |
-| rules_violations (own) | 0 | 0 | M5.e examined 1025 shapes, M4.e 1 | drawn GDS, rules |
+| dc_endpoint | at most 2 LSB | 0 LSB (tt) |  | transistors, extracted array, dc |
+| transfer_typical | at most 2 LSB | 0 LSB (tt) |  | transistors, transfer |
+| mode_match | at most 1 LSB | 0 LSB (tt) |  | transistors, modes |
+| comparator_offset | within 15 mV | -6.45 mV (tt sample 2) | -6.45 mV to +5.66 mV | schematic, comparator, 30 samples |
+| supply_fast | at most 250 uA | 112.2 uA (tt) |  | transistors, analog run with the control in d_cosim plus the synthesized control alone, current |
+| reference_current | reported | 9.37 uA (tt) |  | transistors, current |
+| supply_slow | at most 40 uA (stretch) | 34.0 uA (tt) |  | transistors, current_slow |
+| model_agreement | at most 1 LSB | 0 LSB (tt) |  | model and transistors, dc |
+| sndr | at least 55 dB | 60.92 dB (ff_hot) | 60.92 dB to 61.44 dB | model, model |
+| sndr_stretch | at least 58 dB (stretch) | 60.92 dB (ff_hot) | 60.92 dB to 61.44 dB | model, model |
+| dnl | at most 0.9 LSB | 0.224 LSB (ff_hot sample 10) | 0.079 LSB to 0.224 LSB | model, mismatch, 10 samples a corner |
+| missing_codes | none | 0 (tt sample 1) |  | model, mismatch, 10 samples a corner |
+| missing_codes_typical | none (own) | 0 (tt) |  | model, mismatch |
+| logic_bench | no failure | 0 failures (tt) |  | RTL in Icarus, logic |
+| logic_reset | no unknown output | 0 (tt) |  | synthesized netlist and RTL, reset |
+| flow_violations | none | 0 (tt) |  | routed control, flow |
+| flow_setup_slack | at least 0 | +2.86 ns (tt) |  | routed control at slow and fast, 5 % derate, flow |
+| flow_hold_slack | at least 0 | +0.10 ns (tt) |  | routed control at slow and fast, 5 % derate, flow |
+| control_fanout | at most 8 (own) | 8 (tt) |  | routed control, flow |
+| switch_stress | margin at least 0 (own) | +7.7 mV (ss_cold) | +7.7 mV to +26.8 mV | transistors, stress |
+| switch_stress_ss_low_hot | margin at least 0 (own) | +26.8 mV (ss_cold temp=85) |  | transistors, stress at ss, 1.08 V, 85 C |
+| sampling_thd | at most -62.6 dBc (own) | -84.8 dBc (ss_cold) | -88.1 dBc to -84.8 dBc | transistors, extracted array, the model bench's sampling run |
+| comparator_systematic_offset | within 3 mV (own) | 0.012 mV (tt) |  | schematic, comparator_char |
+| preamp_gain | at least 8 (own) | 8.88 (ff_hot) | 8.88 to 15.56 | schematic, comparator_char |
+| preamp_gain_ff_low_hot | at least 8 (own) | 8.39 (ff_hot vdd=1.08) | 8.39 to 8.62 | schematic, comparator_char at ff, 1.08 V, 85 C |
+| preamp_noise | at most 300 uV (own, .noise estimate) | 135 uV (ff_hot) | 67 uV to 135 uV | schematic, comparator_char |
+| comparator_resolve | at most 5 ns (own) | 2.49 ns (ss_cold) | 0.59 ns to 2.49 ns | schematic, comparator_char |
+| array_endpoint | at most 2 LSB | 0.0116 LSB (ff_hot) | 0.0097 LSB to 0.0116 LSB | extracted, array |
+| array_coupling | at most 0.3 LSB (own) | 0.0116 LSB (ff_hot) | 0.0097 LSB to 0.0116 LSB | extracted, array |
+| array_model_agreement | at most 0.1 LSB (own) | 0.0002 LSB (ss_cold) | 0.0001 LSB to 0.0002 LSB | model and extracted, array |
+| array_top_share | at most 15 % (own) | 5.89 % (ff_hot) | 5.00 % to 5.89 % | extracted, array |
+| rules_violations | 0 (own) | 0 (tt) |  | drawn GDS, rules |
+| control_rules_violations | 0 (own) | 0 (tt) |  | routed control GDS, flow |
 
 Both configurations ended SIGNOFF PASS, with every planted fault caught: the
 preamp pair (comparator_systematic_offset), the layout slip (LVS), the carry after
-D4 (logic_bench) and the weight-256 driver's pull-up (missing_codes). The dc codes of the model and the transistors differ
-only at 484.5 LSB, where the transistors give 995 at every corner and the model
-the ideal 996. At ff_hot both give 835 at 324.5 LSB, one below the ideal code.
+D4 (logic_bench) and the weight-256 driver's pull-up (missing_codes_typical). dc,
+modes and the model give the ideal code at every input and corner. In the array
+bench the extracted array stays within 0.012 LSB of its endpoint line, and the
+model's view of the same extraction agrees with it within 0.0002 LSB at every code.
 
 | Input (LSB) | -499.5 | -387.5 | -219.5 | -91.5 | 100.5 | 324.5 | 484.5 | 509.5 |
-|---|---|---|---|---|---|---|---|---|---|
-| transistors, tt | 12 | 124 | 292 | 420 | 612 | 836 | 995 | 1021 |
-| model, tt | 12 | 124 | 292 | 420 | 612 | 836 | 996 | 1021 |
-| transistors, ss_cold | 12 | 124 | 292 | 420 | 612 | 836 | 995 | 1021 |
-| model, ss_cold | 12 | 124 | 292 | 420 | 612 | 836 | 996 | 1021 |
-| transistors, ff_hot | 12 | 124 | 292 | 420 | 612 | 835 | 995 | 1021 |
-| model, ff_hot | 12 | 124 | 292 | 420 | 612 | 835 | 996 | 1021 |
+|---|---|---|---|---|---|---|---|---|
+| transistors and model, tt, ss_cold and ff_hot | 12 | 124 | 292 | 420 | 612 | 836 | 996 | 1021 |
+
+modes converts -383.5, -40.5, 170.5 and 455.5 LSB to 128, 471, 682 and 967 in
+both modes at every corner.
 
 The crossings, the comparator mismatch at ss_cold and ff_hot and dc at 40 %
 duty are in doc/crossings.rst.
@@ -178,7 +192,12 @@ synthesized control and the drawn array into build/. `make test` runs pytest, an
 `make plots` draws the datasheet's plots (doc/datasheet.rst) from the last sign-off
 run.
 Runs outside CI are make targets whose results are recorded in doc/crossings.rst:
-`make crossings`, `make mismatch-corners` and `make duty-40`.
+`make crossings`, `make mismatch-corners` and `make duty-40`. The record holds dc,
+stress and the model bench at the five crossings and dc at 40 % duty from commit
+f2de261, and comparator_char, the array bench and the comparator's mismatch at
+ss_cold and ff_hot from commit 815dacb, whose preamp, top-plate switches and array
+are those of f2de261 (its offset search still took 13 steps, where CI now takes
+nine). Every bench met every row there, dc with ideal codes.
 
 ## Sign-off
 
@@ -188,7 +207,9 @@ signoff/cdac.toml` judges the drawn array against its own
 (signoff/cdac.limits.toml). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, which CI prints. That list holds every row
-not met, with its figure, and every part not built yet.
+not met, with its figure, and every part not built yet. The project also holds
+the locked signoff/comparator.limits.toml for the drawn comparator, which no
+configuration includes until that part is built.
 
 The logic bench (benches/logic_tb.sv, Icarus) runs the control's RTL against a model of the array and
 comparator, with every code in both modes, injected decision errors, and a mode change and a reset in
@@ -197,28 +218,30 @@ from unknown nets and counts every output bit left unknown from the reset on.
 
 ## CI run times
 
-The clean-clone run of `.ci/run` on commit 5237837 took 35.3 minutes of wall
-time on 8 cores, with 236 CPU minutes of user time, and the two configurations
-ran side by side. Each run's time, in wall seconds of its own core, as make check
-printed it:
+The clean-clone run of `.ci/run` on commit e44ed94 took 20.7 minutes of wall time
+on 8 cores (1242 s, pytest and the build included), and the two configurations
+ran side by side. make check added up 143.2 run-minutes (139.8 for alpsar, 3.4 for
+cdac), and the sign-off runs used 138.3 CPU minutes of user and system time. Each
+run's time, in wall seconds as make check printed it:
 
 | Run | s | Run | s |
 |---|---|---|---|
-| modes ff_hot | 1527 | stress, each corner | 448 to 479 |
-| modes tt | 1504 | model, each corner | 318 to 345 |
-| modes ss_cold | 1412 | flow tt | 190 |
-| current tt | 1219 | array, each corner | 47 to 51 |
-| transfer tt | 1045 | driver fault (one mismatch run) | 33 |
-| current_slow tt (three runs side by side) | 986 | mismatch, each of 31 runs | 19 to 39 |
-| dc tt | 916 | comparator, each of 30 samples | 10 to 30 |
-| dc ss_cold | 906 | comparator_char, each corner | 12 to 16 |
-| dc ff_hot | 895 | logic, reset | 12, 1 |
+| current tt | 747 | model, each corner | 204 to 229 |
+| current_slow tt | 693 | flow tt | 188 |
+| modes, each corner | 580 to 653 | array, each corner | 49 to 58 |
+| dc, each corner | 465 to 488 | mismatch, each of 31 runs | 16 to 32 |
+| transfer tt | 402 | comparator, each of 30 samples | 5 to 15 |
+| stress ss_cold at 85 C | 398 | comparator_char, each of 4 runs | 10 to 14 |
+| stress, each corner | 353 to 360 | faults, all four | 39 |
 
-Every run added up gives 239.8 minutes for alpsar and 3.2 for cdac. Shared by
-two cores, 243 minutes of runs would take about 122 minutes at this machine's
-speed under full load, at the 120 minutes that CI allows on a 2-core machine.
-The 2-core case has not been run here, and modes (about 74 minutes) is the first
-place to cut. The same runs took 208 to 258 CPU minutes in earlier clean-clone
-runs of the same benches, so the machine's load moves these times by up to a
-quarter. transfer passed its former 20 minute limit in one of them (commit
-50ee484), so transfer, dc and modes have 45 minutes each.
+What holds the total is the converter on transistors. modes (31 run-minutes),
+stress (24.5, four runs), dc (24) and the two supply-current benches (24) make
+three quarters of it. modes simulates four slow conversions of 6.4 us each. stress
+keeps its tolerances, since trtol 7 and a 5 ns step cap each moved its margin by
+more than a tenth. And the supply-current benches are held by the synthesized control's
+run over a fast conversion at 3e-4 (current and current_slow each make that run,
+because benches share no results). current and current_slow run two and three
+decks side by side, so their CPU time is larger than the wall time that make
+check adds up. The cuts and the tolerances kept are in doc/failures.rst (notes
+"CI past its CPU budget" and its second round). The run on commit 39482f5, with
+the wider drivers that were later taken out again, added up 150.9 run-minutes.
