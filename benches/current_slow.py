@@ -331,7 +331,6 @@ def main():
     logs = simulate(folder, {"logic_conversion": conversion_deck(folder, kit), "logic_idle": idle_deck(folder, kit),
                              "analog": analog_deck(folder, kit)})
 
-
     idle = read_figures(logs["logic_idle"], ["slot_edge", "next_edge", "clock_charge"])
     check_edge("slot_edge", idle["slot_edge"], T0 + slot, TCLK)
     check_edge("next_edge", idle["next_edge"], T0 + 2 * slot, TCLK)

@@ -5,7 +5,6 @@
 set wr_singlescale
 set wr_vecnames
 run
-
 let sample = v(xdut.trk_top)
 let inp = v(inp)
 let inn = v(inn)

@@ -609,7 +609,8 @@ shared the machine.
 - modes keeps trtol 1 until a quarter clock into its first slow conversion, after
   its last fast decision, and then resumes at 7 (benches/record.spice resumes any
   deck that asks). Its record up to that point is the same as before, point for
-  point.
+  point. The second round below replaced this with trtol 7 from the start, once the
+  array was fixed.
 - dc and transfer run at trtol 7 with a 25 ns step cap. Every clock edge is a
   breakpoint, so the cap skips none. dc's model runs the comparator in fast mode
   alone, the mode that it converts in.
@@ -643,8 +644,8 @@ difference 1 LSB).
 Tighter settings kept:
 
 - modes at trtol 7 from the start moved the fourth fast code at tt from 966 to 967,
-  with a step cap of 25 ns (461 s) and of 5 ns (575 s) alike, since that input sits
-  close to its threshold. Its slow part at a relative tolerance of 3e-3 (575 s at tt)
+  with a step cap of 25 ns (461 s) and of 5 ns (575 s) alike, since that input sat
+  close to its threshold in the first array. Its slow part at a relative tolerance of 3e-3 (575 s at tt)
   moved the slow codes at ff_hot by up to 2 LSB (471 to 469) and the fourth at
   ss_cold from 966 to 967, so the slow part keeps 1e-3.
 - stress keeps trtol 1, a relative tolerance of 1e-4 and the 0.5 ns step cap. At
@@ -746,11 +747,12 @@ model       ff_hot   163 s, 9992 points    142 s, 6966 points    sndr 60.808 dB 
 
 At trtol 7 with the 5 ns cap, modes took 605 s (tt), 564 s and 402 s (ss_cold, with
 six and then three runs on the machine) and 493 s (ff_hot). No run of the deck
-before the change was made at ff_hot. The model's points are those of the sampling run, which takes 85 % of the
-bench. Scaled to the estimate (the comparator and the model by their times, modes
+before the change was made at ff_hot. The model's points are those of the sampling
+run, which takes 85 % of the bench. Scaled to the estimate (the comparator and the model by their times, modes
 by its time points), these cuts save about 4 run-minutes on the comparator, 7 on
 modes and 2 on the model, about 13 in all. That falls short of the 15 to 20 that
-were wanted. The clean-clone run gives the real figure.
+were wanted. The clean-clone run on commit e44ed94, with both rounds and the extra
+stress run, added up 143.2 run-minutes (README, CI run times).
 
 Tried and not kept:
 
