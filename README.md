@@ -245,3 +245,6 @@ decks side by side, so their CPU time is larger than the wall time that make
 check adds up. The cuts and the tolerances kept are in doc/failures.rst (notes
 "CI past its CPU budget" and its second round). The run on commit 39482f5, with
 the wider drivers that were later taken out again, added up 150.9 run-minutes.
+A last clean-clone run on commit 82754b0, which differs from e44ed94 in notes and
+two blank lines, also ended SIGNOFF PASS for both configurations in 21.0
+minutes of wall time, with 146.6 run-minutes and 135.0 CPU minutes.
