@@ -19,14 +19,24 @@ rclk clk_src clk 50
 vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+0.5n} {vdd})
 rrst rst_src rst_n 50
 rslow slow_src slow 50
+rchan0 chan0_src chan0 50
+rchan1 chan1_src chan1 50
+rscan scan_src scan 50
 
 * INPUT LEGS
-rinp inp vinp 1k
-rinn inn vinn 1k
+* Every channel has its own source; a deck drives in0p to in3n.
+rin0p in0p ch0p 1k
+rin0n in0n ch0n 1k
+rin1p in1p ch1p 1k
+rin1n in1n ch1n 1k
+rin2p in2p ch2p 1k
+rin2n in2n ch2n 1k
+rin3p in3p ch3p 1k
+rin3n in3n ch3n 1k
 
 * CONVERTER
-xdut vdd 0 vinp vinn vreft vrefb vcm ibias clk rst_n slow
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid alpsar
+xdut vdd 0 ch0p ch0n ch1p ch1n ch2p ch2n ch3p ch3n vreft vrefb vcm ibias clk rst_n slow chan0 chan1 scan
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid dout_chan0 dout_chan1 alpsar
 
 * OUTPUT LOADS
 * A separate supply keeps the load inverters out of i(vsupply)
@@ -42,6 +52,8 @@ xload7 load7 dout7 vddload 0 sg13g2_inv_1
 xload8 load8 dout8 vddload 0 sg13g2_inv_1
 xload9 load9 dout9 vddload 0 sg13g2_inv_1
 xloadv loadv valid vddload 0 sg13g2_inv_1
+xloadc0 loadc0 dout_chan0 vddload 0 sg13g2_inv_1
+xloadc1 loadc1 dout_chan1 vddload 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4
 
