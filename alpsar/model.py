@@ -44,6 +44,7 @@ class Parameters:
     clock_ns: float = 50.0
     duty: float = 0.5
     slot_clocks: int = 1              # 8 in slow mode
+    noise: bool = True                # comparator and kT/C draws
 
     def __post_init__(self):
         self.group_ff = np.asarray(self.group_ff, dtype=float)
@@ -110,7 +111,8 @@ def sampled(p, x, slope_per_ns, rng):
     """Input held on the arrays, in LSB: the source plus the front end's error and kT/C noise."""
     radians_per_ns = 2 * np.pi * p.front_end_mhz * 1e-3
     error = p.front_end @ front_end_basis(x, np.asarray(slope_per_ns) / radians_per_ns)
-    return x + error + rng.normal(0.0, ktc_noise_lsb(p), np.shape(x))
+    ktc = rng.normal(0.0, ktc_noise_lsb(p), np.shape(x)) if p.noise else 0.0
+    return x + error + ktc
 
 
 # SETTLING
@@ -188,7 +190,8 @@ class Conversion:
         top_p = top_plate(p.group_ff, p.top_ff, 0.4 * seen_p)
         top_n = top_plate(p.group_ff_n, p.top_ff_n, 0.4 * seen_n)
         threshold = (top_p - top_n) / (LSB * self.mean_attenuation())
-        return threshold + self.offset_lsb + self.rng.normal(0.0, self.noise_lsb, threshold.shape)
+        noise = self.rng.normal(0.0, self.noise_lsb, threshold.shape) if p.noise else 0.0
+        return threshold + self.offset_lsb + noise
 
 
 def convert_model(p, x, slope_per_ns=0.0, seed=1, error=None):
@@ -211,6 +214,11 @@ def with_unit_mismatch(p, seed):
         factor = np.array([np.mean(1 + UNIT_SIGMA * rng.standard_normal(units)) for units in GROUP_UNITS])
         draws.append(groups * factor)
     return replace(p, group_ff=draws[0], group_ff_n=draws[1])
+
+
+def noiseless(p):
+    """The same converter with its comparator noise and kT/C left out, as a transient sees it."""
+    return replace(p, noise=False)
 
 
 def slow_mode(p, preamp_tau_ns, comparator_noise_uv):

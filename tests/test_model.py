@@ -5,7 +5,7 @@ import pytest
 
 from alpsar.array import GROUP_UNITS
 from alpsar.model import (LSB, UNIT_SIGMA, Parameters, Settling, comparator_figures, convert_model, fit_front_end, from_blocks,
-                          front_end_basis, ktc_noise_lsb, residue, slow_mode, top_plate, with_unit_mismatch)
+                          front_end_basis, ktc_noise_lsb, noiseless, residue, slow_mode, top_plate, with_unit_mismatch)
 from alpsar.search import ideal_code
 
 UNIT_FF = 2.2
@@ -93,6 +93,34 @@ def test_noise_draws_follow_the_seed():
     first, again = convert_model(p, GRID, seed=5), convert_model(p, GRID, seed=5)
     assert np.array_equal(first, again)
     assert not np.array_equal(first, convert_model(p, GRID, seed=6))
+
+
+# NOISE SOURCES OFF
+# 135 uV at the comparator and the kT/C of two 2.25 pF arrays at 27 C, about 0.1 LSB in all
+EDGES = np.array([-387.0, -92.0, 0.0, 100.0, 255.0, 484.0])
+
+
+def noisy():
+    return ideal(comparator_noise_uv=135.0, temperature_c=27.0)
+
+
+def test_noiseless_model_gives_the_ideal_code_just_above_an_edge():
+    x = np.repeat(EDGES + 0.1, 50)
+    codes = convert_model(noiseless(noisy()), x, seed=2)
+    assert np.array_equal(codes, ideal_code(x))
+    assert np.array_equal(ideal_code(EDGES + 0.1), ideal_code(EDGES) + 1)
+
+
+def test_noise_draws_move_a_code_just_above_an_edge():
+    x = np.repeat(EDGES + 0.1, 50)
+    low = convert_model(noisy(), x, seed=2) == ideal_code(x) - 1
+    assert 0.05 < np.mean(low) < 0.5
+
+
+def test_noiseless_model_draws_nothing():
+    p = noiseless(ideal(comparator_noise_uv=1000.0, temperature_c=27.0))
+    assert np.array_equal(convert_model(p, GRID, seed=5), convert_model(p, GRID, seed=6))
+    assert noiseless(noisy()).comparator_noise_uv == 135.0
 
 
 def test_front_end_fit_recovers_its_terms():
