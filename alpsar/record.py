@@ -3,6 +3,10 @@
 import numpy as np
 
 BITS = 10
+CHANNELS = 4
+SOURCES = [f"in{channel}{side}" for channel in range(CHANNELS) for side in "pn"]
+NAMES = (["sample"] + SOURCES + ["slow", "valid"] + [f"dout{bit}" for bit in range(BITS)]
+         + ["dout_chan0", "dout_chan1"])
 
 
 def read_wrdata(path, names):
@@ -45,10 +49,12 @@ def logic_level(value, vdd):
 
 
 def conversions(columns, vdd, lsb):
-    """One (input in LSB, code, slow) a valid pulse, input taken when the top plates open.
+    """One (input in LSB, code, slow, channel) a valid pulse, input taken when the top plates open.
 
-    columns holds time, sample (the top-plate switch enable), inp and inn (the
-    source voltages), slow, valid and dout0 to dout9.
+    columns holds time, sample (the top-plate switch enable), in0p to in3n (the
+    sources of the four channels), slow, valid, dout0 to dout9 and dout_chan0
+    and dout_chan1. Each code's input is read from the channel that dout_chan
+    names with it, so a code from the wrong channel is paired with the wrong input.
     """
     time = columns["time"]
     half = vdd / 2
@@ -63,13 +69,12 @@ def conversions(columns, vdd, lsb):
             continue
         middle = 0.5 * (start + after[0])
         at = before[-1]
-        code = 0
-        for bit in range(BITS):
-            level = logic_level(np.interp(middle, time, columns[f"dout{bit}"]), vdd)
-            code += level << bit
-        difference = np.interp(at, time, columns["inp"]) - np.interp(at, time, columns["inn"])
-        slow = logic_level(np.interp(at, time, columns["slow"]), vdd)
-        result.append((difference / lsb, code, slow))
+        read = lambda name, when: np.interp(when, time, columns[name])  # noqa: E731
+        code = sum(logic_level(read(f"dout{bit}", middle), vdd) << bit for bit in range(BITS))
+        channel = sum(logic_level(read(f"dout_chan{bit}", middle), vdd) << bit for bit in range(2))
+        difference = read(f"in{channel}p", at) - read(f"in{channel}n", at)
+        slow = logic_level(read("slow", at), vdd)
+        result.append((difference / lsb, code, slow, channel))
     if not result:
         raise ValueError("the record holds no whole conversion")
     return result

@@ -7,17 +7,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alpsar.endpoint import endpoint_error  # noqa: E402
-from alpsar.record import BITS, conversions, read_wrdata  # noqa: E402
+from alpsar.record import NAMES, conversions, read_wrdata  # noqa: E402
 from alpsar.search import ideal_code  # noqa: E402
 
 LSB = 1.6 / 1024
-NAMES = ["sample", "inp", "inn", "slow", "valid"] + [f"dout{bit}" for bit in range(BITS)]
+CHANNEL = 0  # modes, transfer and demo convert channel 0 with scan low
 
 
 def mode_difference(result):
     """Largest |slow - fast| code difference over inputs converted in both modes."""
     fast, slow = {}, {}
-    for x, code, mode in result:
+    for x, code, mode, _ in result:
         (slow if mode else fast)[round(x, 2)] = code
     common = sorted(set(fast) & set(slow))
     if not common:
@@ -35,6 +35,8 @@ def main():
     result = conversions(read_wrdata(record, NAMES), vdd, LSB)
     if len(result) != expected:
         raise SystemExit(f"{bench}: {len(result)} conversions in the record, {expected} expected")
+    if wrong := [k for k, (*_, channel) in enumerate(result, 1) if channel != CHANNEL]:
+        raise SystemExit(f"{bench}: code {wrong[0]} comes from channel {result[wrong[0] - 1][3]}, not {CHANNEL}")
 
     if bench == "modes":
         difference, count = mode_difference(result)
@@ -42,8 +44,8 @@ def main():
         print(f"mode_diff_lsb = {difference}")
         return
 
-    inputs = [x for x, _, _ in result]
-    codes = [code for _, code, _ in result]
+    inputs = [x for x, *_ in result]
+    codes = [code for _, code, *_ in result]
     for k, (x, code) in enumerate(zip(inputs, codes), 1):
         print(f"code_{k} = {code}")
     print(f"conversions = {len(codes)}")
