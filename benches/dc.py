@@ -8,13 +8,14 @@ sys.path.insert(0, str(ROOT))
 
 from alpsar import blocks  # noqa: E402
 from alpsar.endpoint import endpoint_error  # noqa: E402
-from alpsar.model import convert_model, from_blocks  # noqa: E402
-from alpsar.record import conversions, read_wrdata  # noqa: E402
+from alpsar.model import convert_model, from_blocks, noiseless  # noqa: E402
+from alpsar.record import CHANNELS, NAMES, conversions, read_wrdata  # noqa: E402
 from alpsar.search import ideal_code  # noqa: E402
 from alpsar.spice import expand_deck, run_ngspice  # noqa: E402
-from benches.codes_post import LSB, NAMES  # noqa: E402
+from benches.codes_post import LSB  # noqa: E402
 
 COUNT = 8
+EXPECTED_CHANNELS = [k % CHANNELS for k in range(COUNT)]  # scan high from reset
 SEED = 1  # noise draws of the model
 LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                        r"no such vector|unknown subckt|could not find", re.I | re.M)
@@ -41,8 +42,9 @@ def main():
     result = conversions(read_wrdata(folder / "record.txt", NAMES), vdd, LSB)
     if len(result) != COUNT:
         raise ValueError(f"{len(result)} conversions in the record, {COUNT} expected")
-    inputs = [x for x, _, _ in result]
-    codes = [code for _, code, _ in result]
+    inputs = [x for x, *_ in result]
+    codes = [code for _, code, *_ in result]
+    channels = [channel for *_, channel in result]
 
     # MODEL AT THIS CORNER
     array = blocks.array_capacitances(folder, header, netlist)
@@ -51,19 +53,32 @@ def main():
     preamp = blocks.preamp(folder, header, netlist, vdd, modes=("fast",))
     latch = blocks.latch_noise(folder, header, netlist, vdd, modes=("fast",))
     parameters = from_blocks(array, settling, temperature, preamp, latch)
-    model = convert_model(parameters, inputs, seed=SEED)
+    # The transient has no noise, so it is compared with the model without its noise sources.
+    model = convert_model(noiseless(parameters), inputs)
+    noisy = convert_model(parameters, inputs, seed=SEED)
 
     with open(folder / "dc_codes.csv", "w") as table:
-        table.write("input_lsb,code,model_code\n")
-        table.writelines(f"{x:.4f},{code},{modelled}\n" for x, code, modelled in zip(inputs, codes, model))
-    for k, (x, code, modelled) in enumerate(zip(inputs, codes, model), 1):
+        table.write("input_lsb,channel,code,model_code,model_noisy_code\n")
+        table.writelines(f"{x:.4f},{channel},{code},{modelled},{drawn}\n"
+                         for x, channel, code, modelled, drawn in zip(inputs, channels, codes, model, noisy))
+    for k, (x, channel, code, modelled, drawn) in enumerate(zip(inputs, channels, codes, model, noisy), 1):
         print(f"input_{k}_lsb = {x:.3f}")
+        print(f"channel_{k} = {channel}")
         print(f"code_{k} = {code}")
         print(f"model_code_{k} = {modelled}")
+        print(f"model_noisy_code_{k} = {drawn}")
     print(f"conversions = {len(codes)}")
     print(f"ideal_err_lsb = {max(abs(code - int(ideal_code(x))) for x, code in zip(inputs, codes))}")
     print(f"endpoint_err_lsb = {endpoint_error(inputs, codes):.3f}")
     print(f"model_diff_lsb = {max(abs(int(a) - int(b)) for a, b in zip(codes, model))}")
+    check_channels(channels)
+
+
+def check_channels(channels):
+    """Every code must come from the channel that the scan gives its conversion."""
+    for k, (channel, expected) in enumerate(zip(channels, EXPECTED_CHANNELS), 1):
+        if channel != expected:
+            raise ValueError(f"code {k} comes from channel {channel}, channel {expected} expected")
 
 
 if __name__ == "__main__":
