@@ -153,6 +153,8 @@ MSB_HALF, LSB_HALF = 1, 17  # the halves of weights 256 and 1 that sit at VREFB 
 MIDSCALE_P = [1, 0] * 9 + [1, 0]
 MIDSCALE_N = [0, 1] * 9 + [0, 1]
 CORE_PINS = " ".join([f"dacp{bit}" for bit in range(GROUPS)] + [f"dacn{bit}" for bit in range(GROUPS)])
+CHANNELS = 4
+LEGS = [f"{channel}{side}" for channel in range(CHANNELS) for side in "pn"]
 MSB_WINDOW = (4, 0.05)  # fit window, LSB of residue
 LSB_WINDOW = (0.5, 0.05)
 RESIDUE_TIMES = (20e-9, 25e-9)
@@ -162,6 +164,22 @@ TAIL_MISS = 0.4  # largest log error of the fit inside its window, 49 %
 # resolved. Against these tolerances the tails moved by up to 0.016 LSB at reltol 1e-4,
 # 0.009 LSB at 3e-5 and 0.001 LSB with vntol at 1 uV (tt, extracted array).
 SETTLING_TOLERANCES = "reltol=1e-5 vntol=1e-7"
+
+
+def core_legs(sources=None):
+    """Every channel pin of the core behind its own 1 kOhm leg, each leg's source at VCM unless sources names it."""
+    lines = []
+    for leg in LEGS:
+        source = (sources or {}).get(leg, f"{VCM:g}")
+        lines += [f"vin{leg}_src in{leg} 0 {source}", f"rin{leg} in{leg} ch{leg} 1k"]
+    return lines
+
+
+def core_instance():
+    channels = " ".join(f"ch{leg}" for leg in LEGS)
+    enables = " ".join(f"mux_en{channel}" for channel in range(CHANNELS))
+    return (f"xcore vdd 0 {channels} vreft vrefb vcm ibias trk_top trk_in drv_en cmp_clk mode {enables} "
+            f"{CORE_PINS} cmp alpsar_core")
 
 
 def driver_source(name, level, vdd, steps=()):
@@ -184,9 +202,10 @@ def settling_deck(header, netlist, vdd):
              f"vrefb_src refb_src 0 {VREFB}", "rrefb refb_src vrefb 200",
              f"vcm_src cm_src 0 {VCM}", "rvcm cm_src vcm 200",
              "ibias_src vdd ibias dc 5u", "ribias vdd ibias 10meg",
-             "* SWITCHES OPEN, DRIVERS ENABLED, COMPARATOR IN RESET, FAST MODE",
-             f"vinp_src inp 0 {VCM}", f"vinn_src inn 0 {VCM}", "rinp inp vinp 1k", "rinn inn vinn 1k",
+             "* SWITCHES AND MULTIPLEXER OPEN, DRIVERS ENABLED, COMPARATOR IN RESET, FAST MODE",
+             *core_legs(),
              "rtrk_top trk_top 0 50", "rtrk_in trk_in 0 50", "rcmp_clk cmp_clk 0 50", "rmode mode 0 50",
+             *[f"rmux_en{channel} mux_en{channel} 0 50" for channel in range(CHANNELS)],
              f"vdrv_en_src drv_en_src 0 {vdd}", "rdrv_en drv_en_src drv_en 50",
              "* DRIVER INPUTS AT MID-SCALE, P AND N SIDES OPPOSITE"]
     for side, levels in (("p", MIDSCALE_P), ("n", MIDSCALE_N)):
@@ -195,13 +214,14 @@ def settling_deck(header, netlist, vdd):
             lines += driver_source(f"dac{side}{bit}", level, vdd, steps)
     half = 0.5 * (VREFT - VREFB) * 256 / 1024
     lines += ["* CORE",
-              f"xcore vdd 0 vinp vinn vreft vrefb vcm ibias trk_top trk_in drv_en cmp_clk mode {CORE_PINS} cmp "
-              "alpsar_core",
+              core_instance(),
               "xload cmp_load cmp vdd 0 sg13g2_inv_1",
               "* The top plates start as after sampling an input 256 LSB below mid-scale, so",
               "* the MSB step ends near balance, where the preamp's gate load is that of the",
               "* last decisions. They float, so rshunt gives the operating point its path.",
-              f".ic v(xcore.topp)={VCM - half:g} v(xcore.topn)={VCM + half:g}",
+              "* The multiplexer's outputs float too, and hold mid-scale as after tracking.",
+              f".ic v(xcore.topp)={VCM - half:g} v(xcore.topn)={VCM + half:g} "
+              f"v(xcore.vinp)={VCM:g} v(xcore.vinn)={VCM:g}",
               ".options rshunt=1e12",
               f".nodeset v(cmp)=0 v(xcore.cmpb)={vdd}",
               f".options method=gear {SETTLING_TOLERANCES}",

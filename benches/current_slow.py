@@ -26,10 +26,10 @@ INPUT_LSB = 100.5
 SAMPLING_SLOTS = 4
 DECISION_SLOTS = SLOTS - SAMPLING_SLOTS - 1
 
-OUTPUTS = (["trk_top", "trk_in", "drv_en", "cmp_clk", "mode"]
+OUTPUTS = (["trk_top", "trk_in", "drv_en", "cmp_clk", "mode"] + [f"mux_en{i}" for i in range(4)]
            + [f"dacp{i}" for i in range(20)] + [f"dacn{i}" for i in range(20)]
-           + [f"dout{i}" for i in range(10)] + ["valid"])
-PINS = ["vdd", "vss", "clk", "rst_n", "slow", "cmp"] + OUTPUTS
+           + [f"dout{i}" for i in range(10)] + ["valid", "dout_chan0", "dout_chan1"])
+PINS = ["vdd", "vss", "clk", "rst_n", "slow", "chan0", "chan1", "scan", "cmp"] + OUTPUTS
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|"
                     r"unable to open|no such (vector|variable|command)|unknown subckt|"
@@ -162,11 +162,17 @@ TIMING = f""".param tclk={TCLK * 1e9:g}n trst={TRST * 1e9:g}n t0={T0 * 1e9:g}n
 .csparam vhalf={{vdd/2}}
 """
 
+# Channel 0 is converted with scan low, and the other channels rest at the common mode.
+CHANNEL_PINS = """vchan0_src chan0_src 0 0
+vchan1_src chan1_src 0 0
+vscan_src scan_src 0 0
+"""
+
 INPUT = f"""
 .param cm=0.55 lsb={{1.6/1024}} x={INPUT_LSB}
-vinp_src inp 0 {{cm+x*lsb/2}}
-vinn_src inn 0 {{cm-x*lsb/2}}
-"""
+vin0p_src in0p 0 {{cm+x*lsb/2}}
+vin0n_src in0n 0 {{cm-x*lsb/2}}
+""" + "".join(f"vin{k}{side}_src in{k}{side} 0 {{cm}}\n" for k in (1, 2, 3) for side in "pn") + CHANNEL_PINS
 
 
 def window_charge(name, start, end, source="vsupply"):
@@ -216,6 +222,9 @@ vrst_src rst_src 0 pwl(0 0 {{trst}} 0 {{trst+0.5n}} {{vdd}})
 rrst rst_src rst_n 50
 vslow_src slow_src 0 {"{vdd}" if slow else "0"}
 rslow slow_src slow 50
+{CHANNEL_PINS}rchan0 chan0_src chan0 50
+rchan1 chan1_src chan1 50
+rscan scan_src scan 50
 {cmp_source}
 rcmp cmp_src cmp 50
 

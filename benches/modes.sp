@@ -7,11 +7,11 @@ alpsar codes of four inputs in fast mode, then in slow mode
 * Four fast conversions from t0, then four slow ones from tslow, eight times as long.
 .param tclk=50n tconv={16*tclk} trst=30n t0=175n tslow={t0+4*tconv} tlong={8*tconv}
 
-* INPUTS IN LSB FROM MID-SCALE
+* INPUTS IN LSB FROM MID-SCALE, ON CHANNEL 0
 * Code centres, one in each quarter of the range
 .param cm=0.55 lsb={1.6/1024}
 .param x1=-383.5 x2=-40.5 x3=170.5 x4=455.5
-vinp_src inp 0 pwl(
+vin0p_src in0p 0 pwl(
 + 0 {cm+x1*lsb/2}
 + {t0+0.5*tconv-1n} {cm+x1*lsb/2} {t0+0.5*tconv} {cm+x2*lsb/2}
 + {t0+1.5*tconv-1n} {cm+x2*lsb/2} {t0+1.5*tconv} {cm+x3*lsb/2}
@@ -20,7 +20,7 @@ vinp_src inp 0 pwl(
 + {tslow+0.5*tlong-1n} {cm+x1*lsb/2} {tslow+0.5*tlong} {cm+x2*lsb/2}
 + {tslow+1.5*tlong-1n} {cm+x2*lsb/2} {tslow+1.5*tlong} {cm+x3*lsb/2}
 + {tslow+2.5*tlong-1n} {cm+x3*lsb/2} {tslow+2.5*tlong} {cm+x4*lsb/2})
-vinn_src inn 0 pwl(
+vin0n_src in0n 0 pwl(
 + 0 {cm-x1*lsb/2}
 + {t0+0.5*tconv-1n} {cm-x1*lsb/2} {t0+0.5*tconv} {cm-x2*lsb/2}
 + {t0+1.5*tconv-1n} {cm-x2*lsb/2} {t0+1.5*tconv} {cm-x3*lsb/2}
@@ -29,6 +29,19 @@ vinn_src inn 0 pwl(
 + {tslow+0.5*tlong-1n} {cm-x1*lsb/2} {tslow+0.5*tlong} {cm-x2*lsb/2}
 + {tslow+1.5*tlong-1n} {cm-x2*lsb/2} {tslow+1.5*tlong} {cm-x3*lsb/2}
 + {tslow+2.5*tlong-1n} {cm-x3*lsb/2} {tslow+2.5*tlong} {cm-x4*lsb/2})
+
+* IDLE CHANNELS
+vin1p_src in1p 0 {cm}
+vin1n_src in1n 0 {cm}
+vin2p_src in2p 0 {cm}
+vin2n_src in2n 0 {cm}
+vin3p_src in3p 0 {cm}
+vin3n_src in3n 0 {cm}
+
+* PINS
+vchan0_src chan0_src 0 0
+vchan1_src chan1_src 0 0
+vscan_src scan_src 0 0
 
 * MODE PIN
 * Raised in the middle of the fourth fast conversion, so it is registered at the next slot 0

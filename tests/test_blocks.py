@@ -183,6 +183,27 @@ def test_the_settling_deck_steps_two_halves_on_each_side_oppositely():
     assert "set num_threads=1" in lines
 
 
+def test_the_settling_deck_takes_the_core_pin_order_with_the_multiplexer_open():
+    lines = blocks.settling_deck("header.spice", "cells.spice", 1.2)
+    core = [line for line in lines if line.startswith("xcore ")]
+    assert len(core) == 1
+    pins = core[0].split()[1:-1]
+    assert core[0].split()[-1] == "alpsar_core"
+    assert pins[:14] == ["vdd", "0", "ch0p", "ch0n", "ch1p", "ch1n", "ch2p", "ch2n", "ch3p", "ch3n",
+                         "vreft", "vrefb", "vcm", "ibias"]
+    assert pins[14:23] == ["trk_top", "trk_in", "drv_en", "cmp_clk", "mode",
+                           "mux_en0", "mux_en1", "mux_en2", "mux_en3"]
+    assert pins[23:63] == [f"dacp{bit}" for bit in range(20)] + [f"dacn{bit}" for bit in range(20)]
+    assert pins[63:] == ["cmp"]
+    for channel in range(4):
+        assert f"rmux_en{channel} mux_en{channel} 0 50" in lines
+        for side in "pn":
+            assert f"vin{channel}{side}_src in{channel}{side} 0 0.55" in lines
+            assert f"rin{channel}{side} in{channel}{side} ch{channel}{side} 1k" in lines
+    initial = next(line for line in lines if line.startswith(".ic "))
+    assert "v(xcore.vinp)=0.55" in initial and "v(xcore.vinn)=0.55" in initial
+
+
 def test_the_mid_scale_pattern_sets_threshold_zero():
     weights = [w for w in (256, 128, 64, 32, 16, 8, 4, 2, 1) for _ in (0, 1)]
     for side, sign in ((blocks.MIDSCALE_P, 1), (blocks.MIDSCALE_N, -1)):

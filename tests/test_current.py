@@ -339,3 +339,40 @@ def test_control_run_over_a_conversion_is_at_3e_4(decks):
 @pytest.mark.parametrize("build", [bench.analog_deck, current.analog_deck])
 def test_analog_runs_are_at_1e_3(decks, build):
     assert re.search(r"(?m)^\.options reltol=1e-3$", build(decks, decks / "kit_cells.spice"))
+
+
+# CHANNELS
+def subckt_ports(text, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)\n(?!\+)", text)
+    return found[1].replace("\n+", " ").split()
+
+
+def test_control_alone_takes_the_control_pin_order():
+    ports = subckt_ports((ROOT / "spice/sar_ctrl_cosim.spice").read_text(), "sar_ctrl")
+    assert bench.PINS == ports
+    assert bench.PINS[5:9] == ["chan0", "chan1", "scan", "cmp"]
+    assert bench.OUTPUTS[-2:] == ["dout_chan0", "dout_chan1"]
+
+
+@pytest.mark.parametrize("build", [bench.conversion_deck, bench.idle_deck])
+def test_control_alone_converts_channel_0_with_scan_low(decks, build):
+    text = build(decks, decks / "kit_cells.spice")
+    for pin in ("chan0", "chan1", "scan"):
+        assert re.search(rf"(?m)^v{pin}_src {pin}_src 0 0$", text)
+        assert re.search(rf"(?m)^r{pin} {pin}_src {pin} 50$", text)
+    assert re.search(r"(?m)^xctrl vdd 0 clk rst_n slow chan0 chan1 scan cmp trk_top .* dout_chan1 sar_ctrl$", text)
+    for name in ("mux_en3", "dout_chan1"):
+        assert re.search(rf"(?m)^xload_{name} load_{name} {name} vddload 0 sg13g2_inv_1$", text)
+
+
+@pytest.mark.parametrize("build", [bench.analog_deck, current.analog_deck])
+def test_converter_runs_take_channel_0_and_rest_the_others(decks, build):
+    text = build(decks, decks / "kit_cells.spice")
+    assert re.search(r"(?m)^vin0p_src in0p 0 \{cm\+x\*lsb/2\}$", text)
+    assert re.search(r"(?m)^vin0n_src in0n 0 \{cm-x\*lsb/2\}$", text)
+    for k in (1, 2, 3):
+        for side in "pn":
+            assert re.search(rf"(?m)^vin{k}{side}_src in{k}{side} 0 \{{cm\}}$", text)
+    for pin in ("chan0", "chan1", "scan"):
+        assert re.search(rf"(?m)^v{pin}_src {pin}_src 0 0$", text)
+    assert not re.search(r"(?m)^v\w+ inp ", text)
