@@ -8,9 +8,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from alpsar.blocks import CHANNELS, core_instance, core_legs  # noqa: E402
 from alpsar.record import edges, read_wrdata  # noqa: E402
 from alpsar.search import WEIGHTS, Array  # noqa: E402
-from alpsar.sinefit import dynamic_figures  # noqa: E402
+from alpsar.sinefit import check_record, dynamic_figures  # noqa: E402
 from alpsar.spice import run_ngspice  # noqa: E402
 
 LSB = 1.6 / 1024
@@ -21,16 +22,24 @@ PHASE = 10  # degrees, so that no sample falls on a peak
 # SAMPLING PLAN
 # A sample takes six slots: precharge and tracking (slots 0 to 2), the sample edge and
 # the input switches' release (slot 3), and two reads (slots 4 and 5). The edges are the
-# control's, and the decision slots are left out. 2 cycles in 11 samples put the
-# fundamental and harmonics 2 to 5 each on its own DFT bin (2, 4, 5, 3, 1).
-# A read slot before the first sample lets the drivers start as after a read.
+# control's, and the decision slots are left out. 3 cycles in 17 samples put the
+# fundamental on DFT bin 3 and harmonics 2 to 5 on bins 6, 8, 5 and 2, and the three
+# unselected channels carry full-scale sines on bins 1, 4 and 7, the bins left over.
+# Harmonics 6 to 8 of the selected sine fold onto those bins too, so the crosstalk read
+# there can only come out high. A read slot before the first sample lets the drivers
+# start as after a read.
 TSLOT = 50e-9
 TSAMPLE = 6 * TSLOT
 T0 = TSLOT
-COUNT = 11
-CYCLES = 2
-FREQUENCY = CYCLES / (COUNT * TSAMPLE)  # 606 kHz
+COUNT = 17
+CYCLES = 3
+FREQUENCY = CYCLES / (COUNT * TSAMPLE)  # 588 kHz
 TSTOP = T0 + COUNT * TSAMPLE
+
+# CHANNELS
+SELECTED = 0
+OTHER_BINS = {1: 1, 2: 4, 3: 7}  # unselected channel: DFT bin of its sine
+OTHER_PHASE = 30  # degrees
 
 # The reads set each sample's own code, less and more STEP / 2, in slots 4 and 5, as the
 # last decisions of a conversion do. The preamp's gate charge is nonlinear in the
@@ -46,7 +55,8 @@ SETTLE_LSB = 0.02
 RESIDUE_LSB = 16
 
 PHASES = [("trk_top", 0, 3 * TSLOT, "sg13g2_buf_1"),  # high from, for, buffer
-          ("trk_in", 0.5 * TSLOT, 3 * TSLOT, "sg13g2_buf_1")]
+          ("trk_in", 0.5 * TSLOT, 3 * TSLOT, "sg13g2_buf_1"),
+          (f"mux_en{SELECTED}", 0.5 * TSLOT, 3 * TSLOT, "sg13g2_buf_1")]
 LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                        r"no such vector|unknown subckt|could not find", re.I | re.M)
 NAMES = ["vinp", "vcm", "sample", "topp", "topn", "gate", "top_gate"]
@@ -57,6 +67,20 @@ NAMES = ["vinp", "vcm", "sample", "topp", "topn", "gate", "top_gate"]
 def source(t):
     """Differential input in LSB at time t."""
     return AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * np.asarray(t) + np.radians(PHASE))
+
+
+def other_frequency(channel):
+    return OTHER_BINS[channel] / (COUNT * TSAMPLE)
+
+
+def channel_sources():
+    """{leg: source} of every channel pin: the test sine on the selected channel, another full-scale sine on each other."""
+    sines = {SELECTED: (FREQUENCY, PHASE), **{k: (other_frequency(k), OTHER_PHASE) for k in OTHER_BINS}}
+    sources = {}
+    for channel, (frequency, phase) in sines.items():
+        for side, sign in (("p", 1), ("n", -1)):
+            sources[f"{channel}{side}"] = f"sin({CM} {sign * AMPLITUDE * LSB / 2:g} {frequency:.8g} 0 0 {phase})"
+    return sources
 
 
 def edge_times():
@@ -125,8 +149,7 @@ def driver_inputs(vdd):
 
 
 def write_deck(folder, header, netlist, vdd):
-    core_pins = " ".join([f"dacp{bit}" for bit in range(20)] + [f"dacn{bit}" for bit in range(20)])
-    lines = ["alpsar sampling of a full-scale sine by the front end of both sides",
+    lines = ["alpsar sampling of a full-scale sine through the multiplexer and the front end of both sides",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/spice/alpsar.spice"',
              "* SUPPLY, REFERENCES AND BIAS",
              f"vsupply vdd 0 {vdd}",
@@ -134,14 +157,13 @@ def write_deck(folder, header, netlist, vdd):
              "vrefb_src refb_src 0 0.15", "rrefb refb_src vrefb 200",
              "vcm_src cm_src 0 0.55", "rvcm cm_src vcm 200",
              "ibias_src vdd ibias dc 5u", "ribias vdd ibias 10meg",
-             "* INPUT LEGS",
-             f"vinp_src inp 0 sin({CM} {AMPLITUDE * LSB / 2:g} {FREQUENCY:.8g} 0 0 {PHASE})",
-             f"vinn_src inn 0 sin({CM} {-AMPLITUDE * LSB / 2:g} {FREQUENCY:.8g} 0 0 {PHASE})",
-             "rinp inp vinp 1k", "rinn inn vinn 1k",
+             "* INPUT LEGS", *core_legs(channel_sources()),
              "* PHASES"]
     for name, start, width, cell in PHASES:
         lines += [f"v{name}_src {name}_src 0 pulse(0 {vdd} {T0 + start:.6g} 0.5n 0.5n {width - 0.5e-9:.6g} {TSAMPLE:.6g})",
                   f"r{name} {name}_src {name}_50 50", f"xbuf_{name} {name} {name}_50 vdd 0 {cell}"]
+    lines += ["* The other channels' bootstraps hold their gates at vss.",
+              *[f"rmux_en{k} mux_en{k} 0 50" for k in range(CHANNELS) if k != SELECTED]]
     # drv_en falls with trk_in at mid-slot 0 and rises at slot 4
     lines += [f"vdrv_en_src drv_en_src 0 pulse({vdd} 0 {T0 + 0.5 * TSLOT:.6g} 0.5n 0.5n "
               f"{3.5 * TSLOT - 0.5e-9:.6g} {TSAMPLE:.6g})",
@@ -149,19 +171,19 @@ def write_deck(folder, header, netlist, vdd):
               "* DRIVER INPUTS", *driver_inputs(vdd),
               "* The comparator stays in reset and loads the preamp, in fast mode.",
               "rcmp_clk cmp_clk 0 50", "rmode mode 0 50",
-              "* FRONT END, PREAMP AND COMPARATOR",
-              f"xcore vdd 0 vinp vinn vreft vrefb vcm ibias trk_top trk_in drv_en cmp_clk mode {core_pins} cmp alpsar_core",
+              "* MULTIPLEXER, FRONT END, PREAMP AND COMPARATOR",
+              core_instance(),
               "xload cmp_load cmp vdd 0 sg13g2_inv_1",
               "* The top plates start floating in slot 4, as in the converter decks.",
               ".options rshunt=1e12",
               f".nodeset v(cmp)=0 v(xcore.cmpb)={vdd}",
               ".options method=gear reltol=1e-4",
-              ".save v(vinp) v(vcm) v(trk_top) v(xcore.topp) v(xcore.topn) v(xcore.vgp) v(xcore.vgtp)",
+              ".save v(xcore.vinp) v(vcm) v(trk_top) v(xcore.topp) v(xcore.topn) v(xcore.vgp) v(xcore.vgtp)",
               # A 1 ns step cap, above the 0.5 ns print step, takes 30 % fewer points and moved
               # sampling_thd_db by 0.8 dB at most. At 2 ns the run stopped with "timestep too small".
               f".tran 0.5n {TSTOP:.6g} 0 {STEP_CAP:g}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              "let vinp = v(vinp)", "let vcm = v(vcm)",
+              "let vinp = v(xcore.vinp)", "let vcm = v(vcm)",
               "let sample = v(trk_top)", "let topp = v(xcore.topp)", "let topn = v(xcore.topn)",
               "let gate = v(xcore.vgp)", "let top_gate = v(xcore.vgtp)",
               "wrdata sampling.txt " + " ".join(NAMES), ".endc", ".end"]
@@ -224,6 +246,16 @@ def read_samples(columns, starts, centres):
     return centres + residue, gain
 
 
+def crosstalk(samples):
+    """Largest tone of the samples on an unselected channel's bin, in dB of full scale."""
+    samples = check_record(samples)
+    if samples.size != COUNT:
+        raise ValueError(f"{samples.size} samples, {COUNT} expected")
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)) / COUNT) ** 2 * 2
+    full_scale = AMPLITUDE ** 2 / 2
+    return 10 * np.log10(max(np.max(spectrum[list(OTHER_BINS.values())]), 1e-300) / full_scale)
+
+
 def overdrive(columns, starts):
     """Gate overdrive of the 256 input switch at each trk_top edge, before the top-plate switch opens."""
     time = columns["time"]
@@ -250,6 +282,7 @@ def measure(folder, header, netlist, vdd):
                "sampling_amplitude_lsb": dynamic["amplitude"],
                "sampling_sndr_db": dynamic["sndr_db"],
                "sampling_thd_db": dynamic["thd_db"],
+               "sampling_crosstalk_db": crosstalk(samples),
                "sampling_sfdr_db": dynamic["sfdr_db"],
                "sampling_delay_ns": 1e9 * np.mean(delays),
                "sampling_overdrive_min_v": np.min(drive),

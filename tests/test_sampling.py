@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from alpsar.search import WEIGHTS
+from alpsar.sinefit import harmonic_bins
 from benches import sampling
 
 LSB = sampling.LSB
@@ -159,3 +160,62 @@ def test_switch_delay():
 def test_switch_that_stays_on_fails():
     with pytest.raises(ValueError, match="stays on"):
         sampling.switch_delays(switch_record(40e-9), sampling.edge_times())
+
+
+# CHANNELS
+def test_the_other_channels_take_the_bins_that_the_harmonics_leave():
+    harmonics = harmonic_bins(sampling.CYCLES, sampling.COUNT, 5)
+    others = list(sampling.OTHER_BINS.values())
+    assert harmonics == [3, 6, 8, 5, 2]
+    assert len(set(others)) == 3 and not set(others) & set(harmonics)
+    assert max(others) <= sampling.COUNT // 2
+    for channel, bin in sampling.OTHER_BINS.items():
+        assert sampling.other_frequency(channel) * sampling.COUNT * sampling.TSAMPLE == pytest.approx(bin)
+
+
+def test_the_deck_samples_through_the_selected_channel(tmp_path):
+    text = sampling.write_deck(tmp_path, "header.spice", "cells.spice", VDD).read_text()
+    track = re.search(r"(?m)^vtrk_in_src trk_in_src 0 (pulse\(.*\))$", text)[1]
+    assert re.search(rf"(?m)^vmux_en0_src mux_en0_src 0 {re.escape(track)}$", text)
+    assert re.search(r"(?m)^xbuf_mux_en0 mux_en0 mux_en0_50 vdd 0 sg13g2_buf_1$", text)
+    for channel in (1, 2, 3):
+        assert re.search(rf"(?m)^rmux_en{channel} mux_en{channel} 0 50$", text)
+        assert not re.search(rf"(?m)^vmux_en{channel}_src", text)
+    core = re.search(r"(?m)^xcore (.*) alpsar_core$", text)[1].split()
+    assert core[2:10] == [f"ch{k}{side}" for k in range(4) for side in "pn"]
+    assert core[19:23] == [f"mux_en{k}" for k in range(4)]
+
+
+def test_every_channel_carries_its_own_full_scale_sine(tmp_path):
+    text = sampling.write_deck(tmp_path, "header.spice", "cells.spice", VDD).read_text()
+    frequencies = {0: sampling.FREQUENCY, **{k: sampling.other_frequency(k) for k in (1, 2, 3)}}
+    for channel, frequency in frequencies.items():
+        for side, sign in (("p", 1), ("n", -1)):
+            found = re.search(rf"(?m)^vin{channel}{side}_src in{channel}{side} 0 sin\((\S+) (\S+) (\S+) ", text)
+            assert float(found[1]) == 0.55
+            assert float(found[2]) == pytest.approx(sign * 0.4, rel=1e-3)
+            assert float(found[3]) == pytest.approx(frequency, rel=1e-7)
+            assert re.search(rf"(?m)^rin{channel}{side} in{channel}{side} ch{channel}{side} 1k$", text)
+
+
+def tones(levels_db, bins=(1, 4, 7)):
+    n = np.arange(sampling.COUNT)
+    x = 512 * np.sin(2 * np.pi * sampling.CYCLES * n / sampling.COUNT + 0.2)
+    for level, bin in zip(levels_db, bins):
+        x = x + 512 * 10 ** (level / 20) * np.sin(2 * np.pi * bin * n / sampling.COUNT + 1.1)
+    return x
+
+
+@pytest.mark.parametrize("levels", [(-90, -80, -100), (-100, -90, -80), (-80, -100, -90)])
+def test_crosstalk_is_the_largest_unselected_tone(levels):
+    assert sampling.crosstalk(tones(levels)) == pytest.approx(-80, abs=0.01)
+
+
+def test_crosstalk_leaves_out_the_harmonics_of_the_selected_sine():
+    assert sampling.crosstalk(tones((-60, -60), bins=(2, 6))) < -200
+
+
+@pytest.mark.parametrize("samples", [np.full(17, np.nan), np.zeros(11), np.zeros(3)])
+def test_crosstalk_of_a_garbled_or_short_record_fails(samples):
+    with pytest.raises(ValueError):
+        sampling.crosstalk(samples)
