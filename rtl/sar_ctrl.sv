@@ -5,6 +5,8 @@ module sar_ctrl (
     input  logic        clk,
     input  logic        rst_n,    // asynchronous, released on clk
     input  logic        slow,
+    input  logic [1:0]  chan,     // channel of the next conversion
+    input  logic        scan,     // 1: channel advances every conversion
     input  logic        cmp,      // 1: input above the threshold
     output logic        trk_top,
     output logic        trk_in,
@@ -13,8 +15,10 @@ module sar_ctrl (
     output logic [19:0] dacn,
     output logic        cmp_clk,
     output logic        mode,
+    output logic [3:0]  mux_en,
     output logic [9:0]  dout,
-    output logic        valid
+    output logic        valid,
+    output logic [1:0]  dout_chan // channel of the code on dout
 );
 
   // RESET SYNCHRONIZER
@@ -123,6 +127,7 @@ module sar_ctrl (
   logic [11:1] bits, bits_next;    // D11 first, after the all-ones rules
   logic        precharge;
   logic [10:0] sum;
+  logic [1:0]  channel;
 
   function automatic logic [1:0] level(input logic decision);
     return decision ? UP : DOWN;
@@ -221,6 +226,8 @@ module sar_ctrl (
       bits      <= '0;
       dout      <= '0;
       halves_n  <= '1;
+      channel   <= 2'd0;
+      dout_chan <= 2'd0;
     end else begin
       slot      <= slot + 4'd1;
       trk_top   <= slot == 4'd15 || slot <= 4'd1;
@@ -228,9 +235,15 @@ module sar_ctrl (
       bits      <= bits_next;
       halves_n  <= (slot == 4'd15 || slot <= 4'd2) ? '1 : ~halves_next;
 
+      // The channel is taken on the edge at which mode takes slow. In scan the
+      // first conversion after reset stays on channel 0.
       if (slot == 4'd15) begin
         started <= 1'b1;
-        if (started) dout <= sum[10] ? 10'd1023 : sum[9:0];
+        channel <= scan ? channel + {1'b0, started} : chan;
+        if (started) begin
+          dout      <= sum[10] ? 10'd1023 : sum[9:0];
+          dout_chan <= channel;
+        end
       end
 
       if (slot == 4'd15) precharge <= 1'b1;
@@ -242,5 +255,12 @@ module sar_ctrl (
   // its complement on the n side follow the precharge.
   assign dacp = {precharge, 1'b1, halves};
   assign dacn = {1'b1, precharge, halves_n};
+
+  // CHANNEL SWITCHES
+  // The channel only changes at the start of slot 0, while trk_in is low, so
+  // the enables cannot glitch.
+  for (genvar k = 0; k < 4; k++) begin : switches
+    assign mux_en[k] = trk_in && channel == k;
+  end
 
 endmodule

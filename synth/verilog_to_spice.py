@@ -11,9 +11,10 @@ import re
 import sys
 
 NAME = "sar_ctrl"
-PINS = (["vdd", "vss", "clk", "rst_n", "slow", "cmp", "trk_top", "trk_in", "drv_en", "cmp_clk", "mode"]
+PINS = (["vdd", "vss", "clk", "rst_n", "slow", "chan0", "chan1", "scan", "cmp",
+         "trk_top", "trk_in", "drv_en", "cmp_clk", "mode"] + [f"mux_en{i}" for i in range(4)]
         + [f"dacp{i}" for i in range(20)] + [f"dacn{i}" for i in range(20)]
-        + [f"dout{i}" for i in range(10)] + ["valid"])
+        + [f"dout{i}" for i in range(10)] + ["valid", "dout_chan0", "dout_chan1"])
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
