@@ -6,7 +6,8 @@ sys.path.insert(0, str(ROOT))
 
 from alpsar.icarus import BenchError, bench_folder, compile_bench, read_summary, run_bench  # noqa: E402
 
-FIGURES = ("failures", "holes", "conversions", "checks", "decisions", "flips", "mode_changes", "resets")
+FIGURES = ("failures", "holes", "conversions", "checks", "decisions", "flips", "mode_changes", "resets",
+           "channel_changes", "scan_changes")
 SOURCES = (ROOT / "benches/logic_tb.sv", ROOT / "rtl/sar_ctrl.sv")
 
 

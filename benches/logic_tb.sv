@@ -16,10 +16,14 @@ module logic_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        slow = 1'b0;
+  logic [1:0]  chan = 2'd0;
+  logic        scan = 1'b0;
   logic        cmp = 1'b0;
   logic        trk_top, trk_in, drv_en, cmp_clk, mode, valid;
+  logic [3:0]  mux_en;
   logic [19:0] dacp, dacn;
   logic [9:0]  dout;
+  logic [1:0]  dout_chan;
 
   sar_ctrl dut (.*);
 
@@ -104,8 +108,16 @@ module logic_tb;
   logic   previous_whole = 1'b0;
   logic   top_before = 1'b0;  // trk_top at the previous high-phase sample
   logic   slow_at_edge = 1'b0;
+  logic [1:0] chan_at_edge = 2'd0;
+  logic   scan_at_edge = 1'b0;
   integer sampled_x = 0;
   logic [9:0] dout_model = 10'd0;
+
+  // Reference of the channel: taken with the mode at the conversion start, one
+  // up in scan, and 0 for the first conversion after reset in scan
+  logic [1:0] conversion_channel = 2'd0;
+  logic   conversion_scan = 1'b0;
+  logic [1:0] dout_chan_model = 2'd0;
 
   // Per-conversion records of the model
   integer strobes = 0;
@@ -114,6 +126,7 @@ module logic_tb;
   // Edge counts, compared at every conversion start and reset
   integer top_rises = 0, valid_rises = 0;
   integer top_seen = 0, valid_seen = 0;
+  integer enable_rises = 0, enable_seen = 0;
 
   // COVERAGE
   integer codes_seen[0:2047];       // mode * 1024 + code
@@ -123,20 +136,32 @@ module logic_tb;
   integer coarse_carry_seen[0:1], middle_carry_seen[0:1];
   integer change_seen[0:31];        // new mode * 16 + slot
   integer reset_seen[0:31];         // mode * 16 + slot
+  integer channel_seen[0:15];       // mode * 8 + scan * 4 + channel
+  integer chan_change_seen[0:31];   // mode * 16 + slot
+  integer scan_change_seen[0:63];   // mode * 32 + new scan * 16 + slot
+  integer reset_scan_seen[0:31];    // mode * 16 + slot of a reset followed by a scan
   integer conversions = 0, decisions = 0, flips = 0, mode_changes = 0, resets = 0;
+  integer channel_changes = 0, scan_changes = 0;
 
   integer change_slot = -1;         // slot of the last mode change, until the next start
   logic   change_to = 1'b0;
   integer reset_slot = -1;          // slot of the last reset, until the first valid after it
   logic   reset_mode = 1'b0;
   logic   first_after_reset = 1'b0;
+  integer chan_change_slot = -1;    // slot of the last channel pin change, until the next start
+  integer scan_change_slot = -1;
+  logic   scan_to = 1'b0;
 
   initial begin
     for (int i = 0; i < 2048; i++) codes_seen[i] = 0;
+    for (int i = 0; i < 16; i++) channel_seen[i] = 0;
+    for (int i = 0; i < 64; i++) scan_change_seen[i] = 0;
     for (int i = 0; i < 32; i++) begin
       flips_seen[i] = 0;
       change_seen[i] = 0;
       reset_seen[i] = 0;
+      chan_change_seen[i] = 0;
+      reset_scan_seen[i] = 0;
     end
     for (int i = 0; i < 2; i++) begin
       together_seen[i] = 0;
@@ -210,6 +235,21 @@ module logic_tb;
   always @(posedge trk_top) top_rises = top_rises + 1;
   always @(posedge valid) valid_rises = valid_rises + 1;
 
+  // CHANNEL ENABLES
+  // Every change of mux_en is checked as it happens, so a pulse between two
+  // samples is caught too.
+  logic [3:0] mux_en_before = 4'd0;
+
+  always @(mux_en) begin
+    `CHECK((mux_en & (mux_en - 4'd1)) === 4'd0, $sformatf("mux_en %b is not one-hot or zero", mux_en))
+    if (mux_en !== 4'd0) begin
+      `CHECK(state == CONVERT && trk_in === 1'b1 && mux_en === 4'b0001 << conversion_channel,
+             $sformatf("mux_en %b with trk_in %b, expected channel %0d", mux_en, trk_in, conversion_channel))
+      if (mux_en_before === 4'd0) enable_rises = enable_rises + 1;
+    end
+    mux_en_before = mux_en;
+  end
+
   task edges(input integer top_wanted, input integer valid_wanted, input string where);
     `CHECK(top_rises - top_seen == top_wanted,
            $sformatf("%s: trk_top rose %0d times, expected %0d", where, top_rises - top_seen, top_wanted))
@@ -234,8 +274,23 @@ module logic_tb;
                        dout, sampled_x / 4.0, code, conversion_mode ? "slow" : "fast", coarse_on, fine_on,
                        style, coarse_flips, fine_flips))
       dout_model = (^dout === 1'bx) ? code : dout;
+      `CHECK(dout_chan === conversion_channel,
+             $sformatf("code %0d carries channel %0d, expected %0d (%s mode, scan %b)", code, dout_chan,
+                       conversion_channel, conversion_mode ? "slow" : "fast", conversion_scan))
+      dout_chan_model = (^dout_chan === 1'bx) ? conversion_channel : dout_chan;
+      `CHECK(enable_rises - enable_seen == 1,
+             $sformatf("the channel enables rose %0d times in the conversion, expected 1", enable_rises - enable_seen))
       conversions = conversions + 1;
       codes_seen[1024 * mode_index + code] += 1;
+      channel_seen[8 * mode_index + 4 * conversion_scan + conversion_channel] += 1;
+      if (chan_change_slot >= 0) begin
+        chan_change_seen[16 * mode_index + chan_change_slot] += 1;
+        channel_changes = channel_changes + 1;
+      end
+      if (scan_change_slot >= 0) begin
+        scan_change_seen[32 * mode_index + 16 * scan_to + scan_change_slot] += 1;
+        scan_changes = scan_changes + 1;
+      end
       if (coarse_flips > 0 && fine_flips > 0) together_seen[mode_index] += 1;
       if (change_slot >= 0) begin
         change_seen[16 * change_to + change_slot] += 1;
@@ -243,6 +298,7 @@ module logic_tb;
       end
       if (first_after_reset && reset_slot >= 0) begin
         reset_seen[16 * reset_mode + reset_slot] += 1;
+        if (conversion_scan) reset_scan_seen[16 * reset_mode + reset_slot] += 1;
         resets = resets + 1;
         reset_slot = -1;
       end
@@ -252,6 +308,12 @@ module logic_tb;
              $sformatf("first conversion %0d clocks after the reset release, expected 3 or 4", clock - release_clock))
     end
     edges(1, ended_whole, "conversion start");
+    enable_seen = enable_rises;
+
+    if (!scan_at_edge) conversion_channel = chan_at_edge;
+    else if (state == HOLD) conversion_channel = 2'd0;
+    else conversion_channel = conversion_channel + 2'd1;
+    conversion_scan = scan_at_edge;
 
     first_after_reset = state == HOLD;
     previous_whole = ended_whole;
@@ -264,6 +326,8 @@ module logic_tb;
     coarse_flips = 0;
     fine_flips = 0;
     change_slot = -1;
+    chan_change_slot = -1;
+    scan_change_slot = -1;
   endtask
 
   // SAMPLES
@@ -273,6 +337,8 @@ module logic_tb;
     if (strobe_done) `CHECK(cmp_clk === 1'b0, $sformatf("%s: comparator clock %b", where, cmp_clk))
     `CHECK(valid === 1'b0, $sformatf("%s: valid %b", where, valid))
     `CHECK(dout === 10'd0, $sformatf("%s: dout %0d before the first code", where, dout))
+    `CHECK(mux_en === 4'd0, $sformatf("%s: mux_en %b", where, mux_en))
+    `CHECK(dout_chan === 2'd0, $sformatf("%s: dout_chan %0d before the first code", where, dout_chan))
     `CHECK(^{drv_en, mode, dacp, dacn} !== 1'bx, $sformatf("%s: unknown output", where))
   endtask
 
@@ -318,6 +384,11 @@ module logic_tb;
                                                  conversion_mode ? "slow" : "fast"))
         `CHECK(valid === (previous_whole && c == 0), $sformatf("slot %0d half %0d: valid %b", slot, h, valid))
         `CHECK(dout === dout_model, $sformatf("slot %0d: dout %0d changed from %0d", slot, dout, dout_model))
+        `CHECK(dout_chan === dout_chan_model,
+               $sformatf("slot %0d: dout_chan %0d changed from %0d", slot, dout_chan, dout_chan_model))
+        `CHECK(mux_en === (trk_in === 1'b1 ? 4'b0001 << conversion_channel : 4'd0),
+               $sformatf("slot %0d half %0d: mux_en %b with trk_in %b on channel %0d", slot, h, mux_en, trk_in,
+                         conversion_channel))
         if (h < sc) begin
           `CHECK(dacp === ALL_ONES && dacn === ALL_ONES,
                  $sformatf("precharge: dacp %05h dacn %05h", dacp, dacn))
@@ -333,6 +404,8 @@ module logic_tb;
   always @(posedge clk) begin
     clock = clock + 1;
     slow_at_edge = slow;
+    chan_at_edge = chan;
+    scan_at_edge = scan;
     #0.5 sample(1'b0);
   end
 
@@ -348,6 +421,8 @@ module logic_tb;
       reset_clock = clock;
       whole = 1'b0;
       dout_model = 10'd0;
+      dout_chan_model = 2'd0;
+      enable_seen = enable_rises;
       #0.5 idle_outputs("reset taking effect", 1'b0);
     end
   end
@@ -364,6 +439,7 @@ module logic_tb;
   // counted from that edge. Fractions end in 0.3 ns to stay clear of the samples.
   real    t0 = 0.0;
   integer now_clocks = 1;     // clocks per slot of the conversion under way
+  logic   stir = 1'b0;        // move chan and scan once in every conversion
 
   task next_conversion(input integer x4, input integer errors, input integer error_style, input real high);
     @(posedge trk_top);
@@ -374,9 +450,16 @@ module logic_tb;
     fine_on = errors[1];
     style = error_style;
     high_time = high;
+    if (stir) fork stir_pins(); join_none
   endtask
 
-  task wait_until(input integer slot, input integer clocks, input real fraction);
+  task automatic stir_pins;
+    wait_until(draw(0, 15), draw(0, now_clocks - 1), fraction(1, 48));
+    chan = draw(0, 3);
+    scan = draw(0, 3) == 0;
+  endtask
+
+  task automatic wait_until(input integer slot, input integer clocks, input real fraction);
     real target;
     target = t0 + (slot * now_clocks + clocks) * PERIOD + fraction;
     if (target > $realtime) #(target - $realtime);
@@ -443,6 +526,35 @@ module logic_tb;
     end
   endtask
 
+  task flip_scan(input integer slot);
+    scan_change_slot = slot;
+    scan_to = !scan;
+    scan = !scan;
+  endtask
+
+  task channel_changes_in_every_slot(input logic mode_pin);
+    set_mode(mode_pin);
+    next_conversion(random_input(), 0, ADVERSE, 25.0);
+    for (int pass = 0; pass < 4; pass++) begin
+      // Passes 2 and 3 toggle scan as well, pass 3 after one more toggle, so
+      // each slot sees scan rise and fall.
+      if (pass == 3) begin
+        next_conversion(random_input(), 0, ADVERSE, 25.0);
+        wait_until(8, 0, 1.3);
+        flip_scan(8);
+      end
+      for (int s = 0; s < 16; s++) begin
+        next_conversion(random_input(), draw(0, 3), draw(0, 2), 25.0);
+        wait_until(s, pass % 2 == 0 ? now_clocks - 1 : draw(0, now_clocks - 1), fraction(1, 48));
+        chan_change_slot = s;
+        chan = chan + 2'(draw(1, 3));
+        if (pass >= 2) flip_scan(s);
+      end
+    end
+    next_conversion(random_input(), 0, ADVERSE, 25.0);
+    scan = 1'b0;
+  endtask
+
   task reset_in_every_slot(input logic mode_pin);
     integer first_clock, last_clock;
     real    first_fraction, last_fraction;
@@ -461,11 +573,15 @@ module logic_tb;
         reset_slot = s;
         reset_mode = conversion_mode;
         rst_n = 1'b0;
+        // passes 1 and 2 restart a scan, which must begin at channel 0
+        chan = draw(0, 3);
+        scan = pass == 0 ? draw(0, 1) : 1'b1;
         wait_until(s, last_clock, last_fraction);
         rst_n = 1'b1;
         next_conversion(random_input(), draw(0, 3), draw(0, 2), 25.0);
       end
     next_conversion(random_input(), 0, ADVERSE, 25.0);
+    scan = 1'b0;
   endtask
 
   // COVERAGE HOLES
@@ -478,7 +594,18 @@ module logic_tb;
         fail($sformatf("no flip of decision %0d to %0d in %s mode", (i % 16) / 2 + 1, i % 2, i >= 16 ? "slow" : "fast"));
       if (change_seen[i] == 0) fail($sformatf("no change to %s mode in slot %0d", i >= 16 ? "slow" : "fast", i % 16));
       if (reset_seen[i] == 0) fail($sformatf("no reset in slot %0d of a %s conversion", i % 16, i >= 16 ? "slow" : "fast"));
+      if (chan_change_seen[i] == 0)
+        fail($sformatf("no channel change in slot %0d of a %s conversion", i % 16, i >= 16 ? "slow" : "fast"));
+      if (reset_scan_seen[i] == 0)
+        fail($sformatf("no scan after a reset in slot %0d of a %s conversion", i % 16, i >= 16 ? "slow" : "fast"));
     end
+    for (int i = 0; i < 64; i++)
+      if (scan_change_seen[i] == 0)
+        fail($sformatf("no change of scan to %0d in slot %0d of a %s conversion", (i / 16) % 2, i % 16,
+                       i >= 32 ? "slow" : "fast"));
+    for (int i = 0; i < 16; i++)
+      if (channel_seen[i] == 0)
+        fail($sformatf("no code from channel %0d with scan %0d in %s mode", i % 4, (i / 4) % 2, i >= 8 ? "slow" : "fast"));
     for (int m = 0; m < 2; m++) begin
       if (together_seen[m] == 0) fail($sformatf("no coarse and fine flips together in mode %0d", m));
       if (coarse_ones_seen[m] == 0) fail($sformatf("no coarse all-ones case in mode %0d", m));
@@ -509,6 +636,8 @@ module logic_tb;
     $display("flips = %0d", flips);
     $display("mode_changes = %0d", mode_changes);
     $display("resets = %0d", resets);
+    $display("channel_changes = %0d", channel_changes);
+    $display("scan_changes = %0d", scan_changes);
     if (log_file != 0) $fclose(log_file);
     $finish(0);
   endtask
@@ -526,11 +655,16 @@ module logic_tb;
 
     #(2.3 * PERIOD) rst_n = 1'b1;
 
+    stir = 1'b1;
     sweep(1'b0, 0);
     sweep(1'b1, 2);
     error_runs(1'b0, 2700);
     error_runs(1'b1, 360);
+    stir = 1'b0;
+    scan = 1'b0;
     mode_changes_in_every_slot();
+    channel_changes_in_every_slot(1'b0);
+    channel_changes_in_every_slot(1'b1);
     reset_in_every_slot(1'b0);
     reset_in_every_slot(1'b1);
     set_mode(1'b0);

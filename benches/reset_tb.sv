@@ -7,15 +7,19 @@ module reset_tb;
   localparam integer STDERR = 32'h8000_0002;
 
   // DUT
-  // Every net of the design starts unknown, and so do the reset, the mode pin
-  // and the comparator, as at power-up.
+  // Every net of the design starts unknown, and so do the reset, the mode and
+  // channel pins and the comparator, as at power-up.
   logic        clk = 1'b0;
   logic        rst_n = 1'bx;
   logic        slow = 1'bx;
+  logic [1:0]  chan = 2'bxx;
+  logic        scan = 1'bx;
   logic        cmp = 1'bx;
   wire         trk_top, trk_in, drv_en, cmp_clk, mode, valid;
+  wire  [3:0]  mux_en;
   wire  [19:0] dacp, dacn;
   wire  [9:0]  dout;
+  wire  [1:0]  dout_chan;
 
   sar_ctrl dut (.*);
 
@@ -48,17 +52,17 @@ module reset_tb;
   logic   mode_before = 1'bx;
 
   task sample;
-    logic [55:0] outputs;
+    logic [61:0] outputs;
     integer count;
-    outputs = {trk_top, trk_in, drv_en, cmp_clk, mode, valid, dacp, dacn, dout};
+    outputs = {trk_top, trk_in, drv_en, cmp_clk, mode, valid, mux_en, dout_chan, dacp, dacn, dout};
     count = 0;
-    for (int i = 0; i < 56; i++)
+    for (int i = 0; i < 62; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) count = count + 1;
     samples = samples + 1;
     if (count > 0) begin
       if (unknown < SHOWN)
-        $fdisplay(STDERR, "%0.1f ns: %0d unknown bits, trk_top trk_in drv_en cmp_clk mode valid %b, dacp %b, dacn %b, dout %b",
-                  $realtime, count, outputs[55:50], dacp, dacn, dout);
+        $fdisplay(STDERR, "%0.1f ns: %0d unknown bits, trk_top trk_in drv_en cmp_clk mode valid %b, mux_en %b, dout_chan %b, dacp %b, dacn %b, dout %b",
+                  $realtime, count, outputs[61:56], mux_en, dout_chan, dacp, dacn, dout);
       unknown = unknown + count;
     end
   endtask
@@ -77,18 +81,23 @@ module reset_tb;
   end
 
   // STIMULUS
-  // Inside the reset, the mode pin and the comparator are unknown or random.
-  task reset_with_noise(input integer clocks, input logic mode_pin);
+  // Inside the reset, the mode and channel pins and the comparator are unknown
+  // or random.
+  task reset_with_noise(input integer clocks, input logic mode_pin, input logic scan_pin);
     #(draw(1, 48) + 0.3) rst_n = 1'b0;
     checking = 1'b1;
     repeat (clocks) begin
       @(posedge clk);
       #(draw(1, 20) + 0.3);
       slow = draw(0, 2) == 0 ? 1'bx : draw(0, 1);
+      chan = draw(0, 2) == 0 ? 2'bxx : draw(0, 3);
+      scan = draw(0, 2) == 0 ? 1'bx : draw(0, 1);
       cmp = draw(0, 2) == 0 ? 1'bx : draw(0, 1);
     end
     @(posedge clk);
     #1.3 slow = mode_pin;
+    chan = draw(0, 3);
+    scan = scan_pin;
     @(posedge clk);
     #(draw(2, 47) + 0.3) rst_n = 1'b1;
   endtask
@@ -118,14 +127,14 @@ module reset_tb;
     #(3.0 * PERIOD);
 
     // power-up reset, then fast and slow conversions
-    reset_with_noise(6, 1'b0);
+    reset_with_noise(6, 1'b0, 1'b1);
     conversions(3);
     @(posedge clk) #(draw(100, 400) + 0.3) slow = 1'b1;
     conversions(4);
 
     // reset in the middle of a slow conversion, then slow and fast conversions
     repeat (draw(20, 100)) @(posedge clk);
-    reset_with_noise(10, 1'b1);
+    reset_with_noise(10, 1'b1, 1'b0);
     conversions(3);
     @(posedge clk) #(draw(100, 400) + 0.3) slow = 1'b0;
     conversions(4);

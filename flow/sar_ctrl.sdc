@@ -27,7 +27,7 @@ set_load 0.01 [all_outputs]
 set_max_fanout 8 [current_design]
 
 # INPUTS
-set_input_delay 10.0 -clock clk [get_ports slow]
+set_input_delay 10.0 -clock clk [get_ports {slow chan* scan}]
 
 # The comparator fires with cmp_clk on the falling edge and resolves within
 # 5 ns, plus 1 ns for the gate and the wire.
@@ -43,6 +43,6 @@ set_false_path -hold -from [get_ports rst_n]
 # OUTPUTS
 # The drivers and switches take the first half clock to settle, so every
 # output must follow its launching edge within 5 ns. cmp_clk is a clock.
-set outputs [get_ports {trk_top trk_in drv_en dacp* dacn* mode dout* valid}]
+set outputs [get_ports {trk_top trk_in drv_en mux_en* dacp* dacn* mode dout* valid}]
 set_output_delay 0.0 -clock clk $outputs
 set_max_delay 5.0 -to $outputs

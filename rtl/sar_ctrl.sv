@@ -226,7 +226,6 @@ module sar_ctrl (
       bits      <= '0;
       dout      <= '0;
       halves_n  <= '1;
-      channel   <= 2'd0;
       dout_chan <= 2'd0;
     end else begin
       slot      <= slot + 4'd1;
@@ -235,11 +234,8 @@ module sar_ctrl (
       bits      <= bits_next;
       halves_n  <= (slot == 4'd15 || slot <= 4'd2) ? '1 : ~halves_next;
 
-      // The channel is taken on the edge at which mode takes slow. In scan the
-      // first conversion after reset stays on channel 0.
       if (slot == 4'd15) begin
         started <= 1'b1;
-        channel <= scan ? channel + {1'b0, started} : chan;
         if (started) begin
           dout      <= sum[10] ? 10'd1023 : sum[9:0];
           dout_chan <= channel;
@@ -250,6 +246,14 @@ module sar_ctrl (
       else if (slot == 4'd3) precharge <= 1'b0;
     end
 
+  // CHANNEL
+  // The channel is taken on the edge at which mode takes slow, and a scan
+  // restarts at channel 0 after reset. The register has no reset of its own:
+  // it is loaded before the first tracking, and a reset that cleared it while
+  // trk_in was still high could pulse another channel's enable.
+  always_ff @(posedge slot_clk)
+    if (slot == 4'd15) channel <= scan ? (started ? channel + 2'd1 : 2'd0) : chan;
+
   // DUMMY AND OUTPUTS
   // The dummy rests at mid (half a high) in conversion, so only half b and
   // its complement on the n side follow the precharge.
@@ -259,8 +263,6 @@ module sar_ctrl (
   // CHANNEL SWITCHES
   // The channel only changes at the start of slot 0, while trk_in is low, so
   // the enables cannot glitch.
-  for (genvar k = 0; k < 4; k++) begin : switches
-    assign mux_en[k] = trk_in && channel == k;
-  end
+  assign mux_en = {4{trk_in}} & (4'b0001 << channel);
 
 endmodule

@@ -8,10 +8,14 @@ module sar_ctrl_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        slow = 1'b0;
+  logic [1:0]  chan = 2'd0;
+  logic        scan = 1'b0;
   logic        cmp = 1'b0;
   logic        trk_top, trk_in, drv_en, cmp_clk, mode, valid;
+  logic [3:0]  mux_en;
   logic [19:0] dacp, dacn;
   logic [9:0]  dout;
+  logic [1:0]  dout_chan;
 
   sar_ctrl dut (.*);
 
@@ -40,9 +44,9 @@ module sar_ctrl_tb;
   always @(posedge cmp_clk) cmp <= #2 (x > 4 * threshold(dacp));
 
   // EVENT LOG
-  always @(trk_top, trk_in, drv_en, cmp_clk, mode, valid, dacp, dacn, dout)
-    $display("E %0.3f %b %b %b %b %b %b %05h %05h %0d", $realtime, trk_top, trk_in, drv_en,
-             cmp_clk, mode, valid, dacp, dacn, dout);
+  always @(trk_top, trk_in, drv_en, cmp_clk, mode, valid, dacp, dacn, dout, mux_en, dout_chan)
+    $display("E %0.3f %b %b %b %b %b %b %05h %05h %0d %b %0d", $realtime, trk_top, trk_in, drv_en,
+             cmp_clk, mode, valid, dacp, dacn, dout, mux_en, dout_chan);
 
   always @(rst_n) $display("R %0.3f %b", $realtime, rst_n);
   always @(slow) $display("S %0.3f %b", $realtime, slow);
@@ -55,7 +59,7 @@ module sar_ctrl_tb;
 
   // UNKNOWN OUTPUTS
   always @(clk)
-    if (checking && ^{trk_top, trk_in, drv_en, cmp_clk, mode, valid, dacp, dacn, dout} === 1'bx) begin
+    if (checking && ^{trk_top, trk_in, drv_en, cmp_clk, mode, valid, dacp, dacn, dout, mux_en, dout_chan} === 1'bx) begin
       unknown = unknown + 1;
       $display("X %0.3f unknown output", $realtime);
     end
@@ -63,12 +67,14 @@ module sar_ctrl_tb;
   // SEQUENCE
   initial begin
     string path;
-    integer file, value;
+    integer file, value, pin;
 
     if (!$value$plusargs("cases=%s", path)) $fatal(1, "no +cases file");
     void'($value$plusargs("conversions=%d", conversions));
     void'($value$plusargs("slow=%d", slow_plan));
     void'($value$plusargs("reset_at=%d", reset_at));
+    if ($value$plusargs("chan=%d", pin)) chan = pin;
+    if ($value$plusargs("scan=%d", pin)) scan = pin;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 PERIOD = 50.0
 ALL_ONES = 0xFFFFF
-FIELDS = ("trk_top", "trk_in", "drv_en", "cmp_clk", "mode", "valid", "dacp", "dacn", "dout")
+FIELDS = ("trk_top", "trk_in", "drv_en", "cmp_clk", "mode", "valid", "dacp", "dacn", "dout", "mux_en", "dout_chan")
 
 
 def reference(x4):
@@ -86,21 +86,24 @@ def gate_testbench(tmp_path_factory):
     return compile_testbench(tmp_path_factory.mktemp("gates"), netlist)
 
 
-def simulate(testbench, name, inputs, slow=0, reset_at=-1):
+def simulate(testbench, name, inputs, slow=0, reset_at=-1, chan=0, scan=0):
     folder, image = testbench
     cases = folder / f"{name}.txt"
     cases.write_text("".join(f"{x4}\n" for x4 in inputs))
     command = ["vvp", "-n", str(image), f"+cases={cases}", f"+conversions={len(inputs)}",
-               f"+slow={slow}", f"+reset_at={reset_at}"]
+               f"+slow={slow}", f"+reset_at={reset_at}", f"+chan={chan}", f"+scan={scan}"]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
-    return Log(result.stdout)
+    log = Log(result.stdout)
+    log.chan, log.scan = chan, scan
+    return log
 
 
 class Log:
     def __init__(self, text):
         self.events, self.starts, self.resets, self.slow = [], [], [], []
         self.unknown = None
+        self.chan, self.scan = 0, 0
         for line in text.splitlines():
             words = line.split()
             if not words:
@@ -124,6 +127,8 @@ class Log:
         values = {name: int(word, 16) for name, word in zip(FIELDS[6:8], words[6:8])}
         values.update({name: int(word) for name, word in zip(FIELDS[:6], words[:6])})
         values["dout"] = int(words[8])
+        values["mux_en"] = int(words[9], 2)
+        values["dout_chan"] = int(words[10])
         return values
 
     def level(self, series, time, initial=False):
@@ -186,19 +191,22 @@ def check_log(log, inputs):
             failures.append(f"{moment}: no hold slot after reset")
         for time, words in log.events:
             if moment <= time < (following[0] if following else float("inf")):
-                if words[0] == "1" or words[1] == "1":
+                if words[0] == "1" or words[1] == "1" or words[9] != "0000":
                     failures.append(f"{time}: switch closed in the hold slot")
                 if words[5] == "1" or words[8] != "0":
                     failures.append(f"{time}: valid or dout set before a whole conversion")
 
     previous_whole = False
     previous_input = None
+    channel = previous_channel = 0
     for index, (start, x4) in enumerate(log.starts[:-1]):
         end = log.starts[index + 1][0]
         slow = log.level(log.slow, start)
         slot_clocks = 8 if slow else 1
         whole = not log.in_reset(start, end)
         first = index == 0 or log.in_reset(log.starts[index - 1][0], start)
+        previous_channel = channel
+        channel = log.chan if not log.scan else 0 if first else (channel + 1) % 4
         if first and any(start <= time < end and words[8] != "0" for time, words in log.events):
             failures.append(f"{start}: dout set in the first conversion after reset")
         if not whole:
@@ -217,6 +225,7 @@ def check_log(log, inputs):
             expected, slot = expected_phase(h, slot_clocks)
             expected["mode"] = int(slow)
             expected["valid"] = int(previous_whole and h < 2)
+            expected["mux_en"] = expected["trk_in"] << channel
             for name, value in expected.items():
                 if values[name] != value:
                     failures.append(f"{moment}: {name} is {values[name]}, expected {value}")
@@ -242,6 +251,9 @@ def check_log(log, inputs):
             wanted = reference(previous_input)[0]
             if dout != wanted:
                 failures.append(f"{start}: code {dout} for input {previous_input / 4} LSB, expected {wanted}")
+            dout_chan = log.at(start + 1.0)["dout_chan"]
+            if dout_chan != previous_channel:
+                failures.append(f"{start}: code from channel {dout_chan}, expected {previous_channel}")
         previous_whole, previous_input = True, x4
     return failures
 
@@ -287,6 +299,28 @@ def test_reset_inside_a_conversion(testbench):
     assert codes_checked(log) >= 4
 
 
+def test_channel_pin_selects_the_enable(testbench):
+    inputs, _ = pick_inputs()
+    for chan in range(4):
+        log = simulate(testbench, f"chan{chan}", inputs[:4], chan=chan)
+        assert check_log(log, inputs) == []
+        assert log.rises("trk_in", 0, float("inf")) >= 4
+
+
+def test_scan_steps_through_the_channels_from_reset(testbench):
+    # A reset in the fourth conversion restarts the scan at channel 0.
+    inputs, _ = pick_inputs()
+    log = simulate(testbench, "scan", inputs[:10], reset_at=3, chan=2, scan=1)
+    assert check_log(log, inputs) == []
+    assert codes_checked(log) >= 6
+
+
+def test_checker_catches_a_wrong_channel(testbench):
+    log = simulate(testbench, "wrong_channel", [400, -400, 40], chan=1)
+    log.chan = 2
+    assert any("channel" in failure or "mux_en" in failure for failure in check_log(log, []))
+
+
 def test_checker_catches_a_wrong_code(testbench):
     log = simulate(testbench, "wrong", [400, -400, 40])
     corrupted = Log("")
@@ -297,7 +331,7 @@ def test_checker_catches_a_wrong_code(testbench):
 
 def test_gate_level_netlist(gate_testbench):
     inputs, _ = pick_inputs()
-    for name, slow, subset in (("gates_fast", 0, inputs), ("gates_toggle", 2, inputs[:8])):
-        log = simulate(gate_testbench, name, subset, slow=slow)
+    for name, slow, subset, scan in (("gates_fast", 0, inputs, 0), ("gates_toggle", 2, inputs[:8], 1)):
+        log = simulate(gate_testbench, name, subset, slow=slow, chan=3, scan=scan)
         assert check_log(log, inputs) == []
         assert codes_checked(log) >= len(subset) - 3

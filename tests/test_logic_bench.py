@@ -10,7 +10,8 @@ import benches.reset as reset
 from alpsar.icarus import BenchError, compile_bench, read_summary, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
-SUMMARY = "failures = 0\nholes = 0\nconversions = 12\nchecks = 400\ndecisions = 144\nflips = 3\nmode_changes = 1\nresets = 1\n"
+SUMMARY = ("failures = 0\nholes = 0\nconversions = 12\nchecks = 400\ndecisions = 144\nflips = 3\nmode_changes = 1\n"
+           "resets = 1\nchannel_changes = 2\nscan_changes = 1\n")
 
 
 def run_logic(folder, *plusargs):
@@ -100,6 +101,7 @@ def test_bench_passes_and_covers_every_bin(tmp_path):
     assert figures["failures"] == 0 and figures["holes"] == 0
     assert figures["conversions"] > 2 * 1024
     assert figures["flips"] > 0 and figures["mode_changes"] >= 64 and figures["resets"] >= 64
+    assert figures["channel_changes"] >= 128 and figures["scan_changes"] >= 64
 
 
 def test_bench_catches_a_coarse_error_of_33_lsb(tmp_path):
