@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -50 60 -50 60 50 -60 50 -60 -50 {}
+T {@symname} 0 -75 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}
+L 4 80 -30 60 -30 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=vdd dir=inout}
+T {vdd} 55 -36 0 1 0.2 0.2 {}
+L 4 80 -10 60 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=vss dir=inout}
+T {vss} 55 -16 0 1 0.2 0.2 {}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=en dir=in}
+T {en} -55 -36 0 0 0.2 0.2 {}
+L 4 80 10 60 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=vs dir=inout}
+T {vs} 55 4 0 1 0.2 0.2 {}
+L 4 80 30 60 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=vg dir=out}
+T {vg} 55 24 0 1 0.2 0.2 {}
