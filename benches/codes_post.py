@@ -14,6 +14,12 @@ LSB = 1.6 / 1024
 CHANNEL = 0  # modes, transfer and demo convert channel 0 with scan low
 
 
+def check_channel(result):
+    for k, (*_, channel) in enumerate(result, 1):
+        if channel != CHANNEL:
+            raise ValueError(f"code {k} comes from channel {channel}, not {CHANNEL}")
+
+
 def mode_difference(result):
     """Largest |slow - fast| code difference over inputs converted in both modes."""
     fast, slow = {}, {}
@@ -35,8 +41,10 @@ def main():
     result = conversions(read_wrdata(record, NAMES), vdd, LSB)
     if len(result) != expected:
         raise SystemExit(f"{bench}: {len(result)} conversions in the record, {expected} expected")
-    if wrong := [k for k, (*_, channel) in enumerate(result, 1) if channel != CHANNEL]:
-        raise SystemExit(f"{bench}: code {wrong[0]} comes from channel {result[wrong[0] - 1][3]}, not {CHANNEL}")
+    try:
+        check_channel(result)
+    except ValueError as error:
+        raise SystemExit(f"{bench}: {error}") from None
 
     if bench == "modes":
         difference, count = mode_difference(result)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from alpsar.record import NAMES, conversions, read_wrdata
+from benches import codes_post, dc
 
 VDD = 1.2
 LSB = 1.6 / 1024
@@ -147,3 +148,28 @@ def test_bit_between_rails_fails(tmp_path):
     columns["dout0"] = columns["dout0"] * 0.5
     with pytest.raises(ValueError):
         conversions(columns, VDD, LSB)
+
+
+# CHANNEL OF THE CONVERTER BENCHES
+def test_codes_of_channel_0_pass(tmp_path):
+    path = tmp_path / "record.txt"
+    write_record(path, [12, 1021], [-499.5, 509.5])
+    codes_post.check_channel(conversions(read_wrdata(path, NAMES), VDD, LSB))
+
+
+@pytest.mark.parametrize("channels", [[0, 3], [1, 0]])
+def test_a_code_from_another_channel_fails(tmp_path, channels):
+    path = tmp_path / "record.txt"
+    write_record(path, [12, 1021], [-499.5, 509.5], channels=channels)
+    with pytest.raises(ValueError, match="channel"):
+        codes_post.check_channel(conversions(read_wrdata(path, NAMES), VDD, LSB))
+
+
+def test_dc_expects_the_scan_order():
+    dc.check_channels([0, 1, 2, 3, 0, 1, 2, 3])
+
+
+@pytest.mark.parametrize("channels", [[0, 1, 2, 3, 0, 1, 3, 2], [1, 1, 2, 3, 0, 1, 2, 3], [0] * 8])
+def test_dc_fails_on_a_code_from_the_wrong_channel(channels):
+    with pytest.raises(ValueError, match="channel"):
+        dc.check_channels(channels)
