@@ -18,12 +18,18 @@ TCLK = 50e-9
 TRST = 30e-9
 TCONV = 16 * TCLK
 T0 = 175e-9  # slot 0 of the first conversion
-INPUTS = [-511.5, 511.5, -511.5]
-TSTOP = T0 + (len(INPUTS) + 0.5) * TCONV
+# Scan takes channels 0, 1 and 2 in turn. Each channel holds full scale of the
+# sign opposite to its neighbours, so every conversion starts from the other end
+# of the range and every off switch has full scale across it.
+CHANNELS = [-511.5, 511.5, -511.5, 511.5]
+CONVERSIONS = 3
+TSTOP = T0 + (CONVERSIONS + 0.5) * TCONV
 CHUNK = 24  # nodes a wrdata file
 
 PROJECT_FILES = ["spice/alpsar.spice", "spice/sar_ctrl_cosim.spice", "benches/fixture.spice"]
-GROUPS = [("bootstrap", "boot"), ("topswitch", "switch"), (r"dacdrv(_\w+)?", "driver")]
+GROUPS = [("bootstrap", "boot"), ("topswitch", "switch"), (r"dacdrv(_\w+)?", "driver"), ("inmux", "mux")]
+FLOATING = ["xdut.xcore.vinp", "xdut.xcore.vinn"]
+TRACK = "xdut.trk_in"
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 PASSIVE = re.compile(r"cap_\w+|cparasitic|rppd|rhigh|rsil")
 GROUND = {"0", "gnd"}
@@ -204,17 +210,37 @@ def figures(stress, vdd):
     return values
 
 
+def floating_excursion(columns, vdd, start):
+    """Range of the input nodes while the input switches are open, and their largest move from the held value."""
+    time = columns["time"]
+    falls = edges(time, columns[TRACK], vdd / 2, rising=False)
+    rises = edges(time, columns[TRACK], vdd / 2, rising=True)
+    falls = falls[falls >= start]
+    if falls.size == 0:
+        raise ValueError("the input switches never open after the reset")
+    low, high, kick = np.inf, -np.inf, 0.0
+    for fall in falls:
+        later = rises[rises > fall]
+        end = later[0] if later.size else time[-1]
+        inside = (time >= fall) & (time < end)
+        for node in FLOATING:
+            if node not in columns:
+                raise ValueError(f"no column for node {node}")
+            held = float(np.interp(fall, time, columns[node]))
+            part = columns[node][inside]
+            low, high = min(low, float(part.min())), max(high, float(part.max()))
+            kick = max(kick, float(np.max(np.abs(part - held))))
+    return {"float_min_v": low, "float_max_v": high, "float_kick_v": kick}
+
+
 # DECK
 
-def input_source(name, sign):
-    """PWL of one input leg. Each new value is reached at the middle of the previous conversion."""
-    points = []
-    for k, x in enumerate(INPUTS):
-        level = CM + sign * x * LSB / 2
-        begin = 0 if k == 0 else T0 + (k - 0.5) * TCONV
-        end = T0 + (k + 0.5) * TCONV - 1e-9 if k < len(INPUTS) - 1 else TSTOP
-        points += [f"{begin:.6g} {level:.6f}", f"{end:.6g} {level:.6f}"]
-    return f"{name} pwl(" + " ".join(points) + ")"
+def input_sources():
+    """One source a leg of every channel, at the channel's own level."""
+    lines = []
+    for k, x in enumerate(CHANNELS):
+        lines += [f"vin{k}p_src in{k}p 0 {CM + x * LSB / 2:.6f}", f"vin{k}n_src in{k}n 0 {CM - x * LSB / 2:.6f}"]
+    return lines
 
 
 def project_text(path, folder):
@@ -225,7 +251,7 @@ def project_text(path, folder):
 def write_deck(folder, header, netlist, nodes, cells=()):
     names = sorted(nodes)
     chunks = [names[at:at + CHUNK] for at in range(0, len(names), CHUNK)]
-    lines = ["alpsar stress of the switches, bootstraps and drivers",
+    lines = ["alpsar stress of the switches, bootstraps, drivers and multiplexer",
              f'.include "{header}"', f'.include "{netlist}"']
     if cells:
         lines += ["* KIT CELLS", *cells]
@@ -233,9 +259,11 @@ def write_deck(folder, header, netlist, nodes, cells=()):
         lines += [f"* {path}", project_text(path, folder)]
     lines += ["* STRESS CASE",
               f".param tclk={TCLK:g} trst={TRST:g}",
-              input_source("vinp_src inp 0", +1),
-              input_source("vinn_src inn 0", -1),
+              *input_sources(),
               "vslow_src slow_src 0 0",
+              "vchan0_src chan0_src 0 0",
+              "vchan1_src chan1_src 0 0",
+              "vscan_src scan_src 0 {vdd}",
               ".options method=gear reltol=1e-4",
               f".tran 0.5n {TSTOP:.6g}"]
     lines.append(".save v(rst_n)")
@@ -275,7 +303,7 @@ def main():
     texts = [netlist.read_text()] + [(ROOT / path).read_text() for path in PROJECT_FILES]
     subckts, top = parse_netlist(texts)
     devices = find_devices(subckts, top)
-    nodes = {node for device in devices for node in device.nodes.values()} - {"0"}
+    nodes = ({node for device in devices for node in device.nodes.values()} | set(FLOATING) | {TRACK}) - {"0"}
     print(f"{len(devices)} devices on {len(nodes)} nodes", file=sys.stderr)
 
     # The bench's cell list may leave out the kit cells of the control's pins and
@@ -297,9 +325,13 @@ def main():
     start = reset_release(columns, vdd)
     stress = device_stress(devices, columns, start)
     values = figures(stress, vdd)
+    values.update(floating_excursion(columns, vdd, start))
 
     for volts, device, pair, at in sorted(stress, key=lambda item: -item[0])[:5]:
         print(f"{device.path} {pair} {volts:.3f} V at {at * 1e9:.2f} ns ({corner})", file=sys.stderr)
+    for _, group in GROUPS:
+        volts, device, pair, at = max((item for item in stress if item[1].group == group), key=lambda item: item[0])
+        print(f"worst of {group}: {device.path} {pair} {volts:.3f} V at {at * 1e9:.2f} ns", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
 

@@ -1,13 +1,22 @@
 * alpsar converter. The control, subcircuit sar_ctrl, comes from
 * spice/sar_ctrl_cosim.spice (RTL in d_cosim) or build/synth/sar_ctrl.spice (kit cells).
 
-.subckt alpsar_core vdd vss vinp vinn vreft vrefb vcm ibias
-+ trk_top trk_in drv_en cmp_clk mode
+.subckt alpsar_core vdd vss ch0p ch0n ch1p ch1n ch2p ch2n ch3p ch3n vreft vrefb vcm ibias
++ trk_top trk_in drv_en cmp_clk mode mux_en0 mux_en1 mux_en2 mux_en3
 + dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6 dacp7 dacp8 dacp9
 + dacp10 dacp11 dacp12 dacp13 dacp14 dacp15 dacp16 dacp17 dacp18 dacp19
 + dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 dacn8 dacn9
 + dacn10 dacn11 dacn12 dacn13 dacn14 dacn15 dacn16 dacn17 dacn18 dacn19
 + cmp
+
+* INPUT MULTIPLEXER
+* vinp and vinn float from the end of tracking to the next one, while the
+* bottom plates swing behind the open input switches.
+xmuxp vdd vss mux_en0 mux_en1 mux_en2 mux_en3 ch0p ch1p ch2p ch3p vinp inmux
+xmuxn vdd vss mux_en0 mux_en1 mux_en2 mux_en3 ch0n ch1n ch2n ch3n vinn inmux
+* vinp and vinn run along the array to the 20 input switches of their side
+xwvinp vinp vss cparasitic c=40f
+xwvinn vinn vss cparasitic c=40f
 
 * INPUT SWITCH BOOTSTRAPS
 xbootp vdd vss trk_in vinp vgp bootstrap
@@ -91,18 +100,21 @@ xpre vdd vss ibias mode topn topp prep pren preamp
 xlatch vdd vss cmp_clk prep pren cmp cmpb strongarm
 .ends alpsar_core
 
-.subckt alpsar vdd vss vinp vinn vreft vrefb vcm ibias clk rst_n slow
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid
-xcore vdd vss vinp vinn vreft vrefb vcm ibias trk_top trk_in drv_en cmp_clk mode
+.subckt alpsar vdd vss ch0p ch0n ch1p ch1n ch2p ch2n ch3p ch3n vreft vrefb vcm ibias
++ clk rst_n slow chan0 chan1 scan
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid dout_chan0 dout_chan1
+xcore vdd vss ch0p ch0n ch1p ch1n ch2p ch2n ch3p ch3n vreft vrefb vcm ibias
++ trk_top trk_in drv_en cmp_clk mode mux_en0 mux_en1 mux_en2 mux_en3
 + dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6 dacp7 dacp8 dacp9
 + dacp10 dacp11 dacp12 dacp13 dacp14 dacp15 dacp16 dacp17 dacp18 dacp19
 + dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 dacn8 dacn9
 + dacn10 dacn11 dacn12 dacn13 dacn14 dacn15 dacn16 dacn17 dacn18 dacn19
 + cmp alpsar_core
-xctrl vdd vss clk rst_n slow cmp trk_top trk_in drv_en cmp_clk mode
+xctrl vdd vss clk rst_n slow chan0 chan1 scan cmp trk_top trk_in drv_en cmp_clk mode
++ mux_en0 mux_en1 mux_en2 mux_en3
 + dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6 dacp7 dacp8 dacp9
 + dacp10 dacp11 dacp12 dacp13 dacp14 dacp15 dacp16 dacp17 dacp18 dacp19
 + dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 dacn8 dacn9
 + dacn10 dacn11 dacn12 dacn13 dacn14 dacn15 dacn16 dacn17 dacn18 dacn19
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid sar_ctrl
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid dout_chan0 dout_chan1 sar_ctrl
 .ends alpsar

@@ -19,17 +19,26 @@ XMTOP top vg vcm vss sg13_lv_nmos w=2u l=0.13u
 XMSW bp vg vin vss sg13_lv_nmos w=0.4u l=0.13u
 XMPD bp pgate vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 .ends
-.subckt core vdd vss vinp vcm trk
+.subckt bootstrap_mux vdd vss en vs vg
+XMSW vs vg boot_bot vss sg13_lv_nmos w=0.6u l=0.13u
+XCB boot_top boot_bot cap_cmim w=14u l=14u m=1
+.ends
+.subckt inmux vdd vss en0 ch0 vin
+xboot0 vdd vss en0 ch0 vg0 bootstrap_mux
+XMSW0 vin vg0 ch0 vss sg13_lv_nmos w=6u l=0.13u
+.ends
+.subckt core vdd vss ch0p vinp vcm trk mux_en0
+xmux vdd vss mux_en0 ch0p vinp inmux
 xboot vdd vss trk vinp vgp bootstrap
 xtop vss topp vcm vgp topswitch
 xdrv vdd vss vinp vgp bp0 dacdrv_64
 xbuf trkb trk vdd vss sg13_lv_nmos w=1u l=0.13u
 .ends
-.subckt adc vdd vss vinp vcm clk
-xcore vdd vss vinp vcm trk core
+.subckt adc vdd vss ch0p vcm clk
+xcore vdd vss ch0p vinp vcm trk mux_en0 core
 .ends
 """
-TOP = "xdut vdd 0 vinp vcm clk adc\n"
+TOP = "xdut vdd 0 ch0p vcm clk adc\n"
 
 
 def devices(text=NETLIST + TOP):
@@ -41,7 +50,10 @@ def devices(text=NETLIST + TOP):
 def test_terminals_map_to_hierarchical_nodes():
     found = devices()
     assert found["xdut.xcore.xboot.xmsw"].nodes == {
-        "d": "vinp", "g": "xdut.xcore.vgp", "s": "xdut.xcore.xboot.boot_bot", "b": "0"}
+        "d": "xdut.vinp", "g": "xdut.xcore.vgp", "s": "xdut.xcore.xboot.boot_bot", "b": "0"}
+    assert found["xdut.xcore.xmux.xmsw0"].nodes == {
+        "d": "xdut.vinp", "g": "xdut.xcore.xmux.vg0", "s": "ch0p", "b": "0"}
+    assert found["xdut.xcore.xmux.xboot0.xmsw"].nodes["g"] == "xdut.xcore.xmux.vg0"
     assert found["xdut.xcore.xtop.xmtop"].nodes["d"] == "xdut.xcore.topp"
     assert found["xdut.xcore.xdrv.xmpd"].nodes["g"] == "xdut.xcore.xdrv.pgate"
     assert found["xdut.xcore.xdrv.xmpd"].nodes["s"] == "vdd"
@@ -50,10 +62,17 @@ def test_terminals_map_to_hierarchical_nodes():
 def test_only_stressed_cells_are_taken():
     found = devices()
     assert sorted(found) == ["xdut.xcore.xboot.xmsw", "xdut.xcore.xdrv.xmpd",
-                             "xdut.xcore.xdrv.xmsw", "xdut.xcore.xtop.xmtop"]
+                             "xdut.xcore.xdrv.xmsw", "xdut.xcore.xmux.xboot0.xmsw",
+                             "xdut.xcore.xmux.xmsw0", "xdut.xcore.xtop.xmtop"]
     assert {path: device.group for path, device in found.items()}["xdut.xcore.xdrv.xmsw"] == "driver"
     assert found["xdut.xcore.xtop.xmtop"].group == "switch"
     assert found["xdut.xcore.xboot.xmsw"].group == "boot"
+
+
+def test_multiplexer_bootstraps_are_in_the_mux_group():
+    found = devices()
+    assert found["xdut.xcore.xmux.xmsw0"].group == "mux"
+    assert found["xdut.xcore.xmux.xboot0.xmsw"].group == "mux"
 
 
 def test_first_definition_is_kept():
@@ -128,13 +147,24 @@ def test_spike_before_reset_release_is_ignored():
 def test_worst_device_in_either_order(order):
     record = columns(TIME, high=1.5, low=1.3, middle=1.35)
     listed = [device("a", "boot", "high", "0", "0"), device("b", "boot", "low", "0", "0"),
-              device("c", "switch", "middle", "0", "0"), device("d", "driver", "low", "0", "0")][::order]
+              device("c", "switch", "middle", "0", "0"), device("d", "driver", "low", "0", "0"),
+              device("e", "mux", "middle", "low", "0")][::order]
     values = stress.figures(stress.device_stress(listed, record, 0), 1.32)
     assert values["stress_boot_v"] == pytest.approx(1.5)
     assert values["stress_switch_v"] == pytest.approx(1.35)
     assert values["stress_driver_v"] == pytest.approx(1.3)
+    assert values["stress_mux_v"] == pytest.approx(1.35)
     assert values["stress_max_v"] == pytest.approx(1.5)
     assert values["oxide_margin_v"] == pytest.approx(-0.08)
+
+
+def test_worst_multiplexer_device_sets_the_margin():
+    record = columns(TIME, high=1.5, low=1.3, gate=np.where(TIME > 50e-9, 2.2, 0.0))
+    listed = [device("a", "boot", "high", "0", "0"), device("c", "switch", "low", "0", "0"),
+              device("d", "driver", "low", "0", "0"), device("e", "mux", "low", "gate", "0")]
+    values = stress.figures(stress.device_stress(listed, record, 0), 1.32)
+    assert values["stress_mux_v"] == pytest.approx(2.2)
+    assert values["oxide_margin_v"] == pytest.approx(1.42 - 2.2)
 
 
 def test_empty_group_fails():
@@ -214,12 +244,70 @@ def test_missing_column_fails(tmp_path):
 
 # INPUTS
 
-def test_inputs_alternate_at_full_scale():
-    numbers = [float(word) for word in re.findall(r"[-\d.e+]+", stress.input_source("v inp 0", +1).split("pwl")[1])]
-    time, level = np.array(numbers[0::2]), np.array(numbers[1::2])
-    at = [stress.T0 + k * stress.TCONV for k in range(3)]
-    assert np.interp(at, time, level) == pytest.approx([0.1504, 0.9496, 0.1504], abs=1e-4)
-    assert time[-1] == pytest.approx(stress.TSTOP)
+def levels(side):
+    lines = stress.input_sources()
+    return [float(line.split()[-1]) for line in lines if line.split()[1].endswith(side)]
+
+
+def test_channels_sit_at_full_scale_of_alternating_sign():
+    assert levels("p") == pytest.approx([0.1504, 0.9496, 0.1504, 0.9496], abs=1e-4)
+    assert np.add(levels("p"), levels("n")) == pytest.approx([1.1] * 4)
+
+
+def test_sources_drive_the_fixture_nodes():
+    nodes = [line.split()[1] for line in stress.input_sources()]
+    assert sorted(nodes) == sorted(f"in{k}{side}" for k in range(4) for side in "pn")
+
+
+def test_scan_takes_channels_of_opposite_sign_in_turn():
+    signs = np.sign(stress.CHANNELS[:stress.CONVERSIONS])
+    assert list(signs) == [-1, 1, -1]
+    assert stress.TSTOP == pytest.approx(stress.T0 + 3.5 * stress.TCONV)
+
+
+def test_deck_drives_scan_and_channel_pins(tmp_path):
+    deck, _ = stress.write_deck(tmp_path, "header.spice", "cells.spice", {"xdut.n1"})
+    text = deck.read_text()
+    assert "vscan_src scan_src 0 {vdd}" in text
+    assert "vchan0_src chan0_src 0 0" in text and "vchan1_src chan1_src 0 0" in text
+    assert "vin3n_src in3n 0" in text
+
+
+# FLOATING INPUT NODES
+
+def floating_record(vinp, vinn, track):
+    return columns(TIME, **{stress.TRACK: track, stress.FLOATING[0]: vinp, stress.FLOATING[1]: vinn})
+
+
+TRACKING = np.where((TIME > 30e-9) & (TIME < 40e-9) | (TIME > 80e-9), 1.2, 0.0)
+
+
+def test_known_kick_while_the_multiplexer_is_open():
+    kick = np.where((TIME > 50e-9) & (TIME < 60e-9), 0.03, 0.0)
+    vinp = 0.95 - kick
+    vinn = 0.15 + np.where(TIME > 80e-9, 0.8, 0.0) + kick / 2
+    values = stress.floating_excursion(floating_record(vinp, vinn, TRACKING), 1.2, 20e-9)
+    assert values["float_kick_v"] == pytest.approx(0.03, abs=1e-6)
+    assert values["float_min_v"] == pytest.approx(0.15)
+    assert values["float_max_v"] == pytest.approx(0.95)
+
+
+def test_tracking_moves_are_not_kicks():
+    vinn = np.where(TIME > 80e-9, 0.95, 0.15)
+    values = stress.floating_excursion(floating_record(0.55, vinn, TRACKING), 1.2, 20e-9)
+    assert values["float_kick_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_input_switches_that_never_open_fail():
+    with pytest.raises(ValueError):
+        stress.floating_excursion(floating_record(0.55, 0.55, np.zeros_like(TIME)), 1.2, 20e-9)
+
+
+def test_missing_floating_node_fails():
+    record = floating_record(0.55, 0.55, TRACKING)
+    del record[stress.FLOATING[1]]
+    with pytest.raises(ValueError):
+        stress.floating_excursion(record, 1.2, 20e-9)
 
 
 # KIT CELLS

@@ -10,7 +10,7 @@ C {ipin.sym} -100 -160 0 0 {name=p3 lab=en}
 C {iopin.sym} -100 -140 0 0 {name=p4 lab=vs}
 C {opin.sym} -100 -120 0 0 {name=p5 lab=vg}
 T {BOOTSTRAPPED GATE DRIVER OF ONE MULTIPLEXER SWITCH} -100 -320 0 0 0.2 0.2 {}
-T {The input bootstrap with the devices that carry the gate charge at 0.6 of their width, since one 6u switch replaces the 7.9u of 20 input switches. The inverters, the enb3 delay and the weak devices are kept, so the turn-on and turn-off order is the same.} -100 -290 0 0 0.2 0.2 {}
+T {The input bootstrap with CB, the charge and pass devices and the gate wire at 0.6 of their size, since one 6u switch replaces the 7.9u of 20 input switches. The enable chain and every device that it drives keep their widths, and so do the cascodes: the edges of en2, enb1 and enb3 kick boot_bot, vg and en2 through these gates, and a lighter node moves further.} -100 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -62,7 +62,7 @@ T {long like MN3, the same slow edge both ways} 1560 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=CB model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 290 0 0 {name=l30 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 200 350 0 0 {name=l31 sig_type=std_logic lab=boot_bot}
-T {294 fF, 0.6 of the input bootstrap's 486 fF as for the load; 0.97 V of gate drive at ss_cold (inmux bench, schematic)} 240 280 0 0 0.2 0.2 {}
+T {294 fF, 0.6 of the input bootstrap's 486 fF as for the load; 0.96 V of gate drive at ss_cold (inmux bench, schematic)} 240 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 320 0 0 {name=MCHG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -71,14 +71,14 @@ C {lab_pin.sym} 440 320 0 0 {name=l33 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 480 290 0 0 {name=l34 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 480 320 0 0 {name=l35 sig_type=std_logic lab=boot_top}
 T {recharges CB while off, well at boot_top so it never forward biases; 0.3u for the smaller CB} 520 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 320 0 0 {name=MBOT l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 320 0 0 {name=MBOT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.816p ad=0.816p ps=5.48u pd=5.48u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 740 290 0 0 {name=l36 sig_type=std_logic lab=boot_bot}
 C {lab_pin.sym} 700 320 0 0 {name=l37 sig_type=std_logic lab=enb3}
 C {lab_pin.sym} 740 350 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 320 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {holds boot_bot low while CB recharges, and within 0.1 V of ground while CB first charges vg; 2.4u, scaled with the gate charge} 780 280 0 0 0.2 0.2 {}
+T {holds boot_bot low while CB recharges, and within 0.1 V of ground while CB first charges vg; kept at 4u, since at 2.4u the edge of en2 through Mgp lifted boot_bot and left 1.422 V across Mchg at ff_hot} 780 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 320 0 0 {name=MSW l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -103,22 +103,22 @@ C {lab_pin.sym} 1480 320 0 0 {name=l49 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1520 290 0 0 {name=l50 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 1520 320 0 0 {name=l51 sig_type=std_logic lab=boot_top}
 T {weak pull-up, Mgp and Mgpc must overpower it at turn-on} 1560 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=MGP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=MGP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 220 510 0 0 {name=l52 sig_type=std_logic lab=gp_mid}
 C {lab_pin.sym} 180 540 0 0 {name=l53 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 220 570 0 0 {name=l54 sig_type=std_logic lab=boot_bot}
 C {lab_pin.sym} 220 540 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {turns the pass device on, 0.8u: the smaller pass gate needs less, and with Mgpc in series it still overpowers Mgpu} 260 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 540 0 0 {name=MCAS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {turns the pass device on, twice as wide since Mgpc is in series; kept at 1.2u as a load on en2: at 0.8u the kick of enb1 through Mn2 put 1.188 V across Mn2 at ss_cold} 260 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 540 0 0 {name=MCAS l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 480 510 0 0 {name=l56 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 440 540 0 0 {name=l57 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 480 570 0 0 {name=l58 sig_type=std_logic lab=clamp}
 C {lab_pin.sym} 480 540 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {upper cascode, gate on boot_top so that clamp rides a threshold below vg while tracking; a gate at VDD left VIN + Vt across it, 1.44 V at ss_cold; 1u, scaled with the gate charge} 520 500 0 0 0.2 0.2 {}
+T {upper cascode, gate on boot_top so that clamp rides a threshold below vg while tracking; a gate at VDD left VIN + Vt across it, 1.44 V at ss_cold; kept at 1.5u, whose overlap holds vg to boot_top at turn-on} 520 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 540 0 0 {name=MCLP l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -147,14 +147,14 @@ C {lab_pin.sym} 1220 760 0 0 {name=l101 sig_type=std_logic lab=enb3}
 C {lab_pin.sym} 1260 790 0 0 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 760 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {gate capacitance that slows enb3 with Mn3 and Mp3} 1300 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MGPC l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MGPC l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 220 730 0 0 {name=l104 sig_type=std_logic lab=pass_gate}
 C {lab_pin.sym} 180 760 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 790 0 0 {name=l106 sig_type=std_logic lab=gp_mid}
 C {lab_pin.sym} 220 760 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {cascode: pass_gate rises to boot_top at turn-off while en2 is low; 0.8u like Mgp} 260 720 0 0 0.2 0.2 {}
+T {cascode: pass_gate rises to boot_top at turn-off while en2 is low; 1.2u like Mgp} 260 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 760 0 0 {name=MGP2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.136p ad=0.136p ps=1.48u pd=1.48u}
@@ -163,27 +163,27 @@ C {lab_pin.sym} 440 760 0 0 {name=l109 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 480 790 0 0 {name=l110 sig_type=std_logic lab=boot_bot}
 C {lab_pin.sym} 480 760 0 0 {name=l111 sig_type=std_logic lab=vss}
 T {keeps pass_gate on boot_bot until vg falls within Vt of it, so the pass device opens as Msw does; 0.4u, scaled} 520 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 760 0 0 {name=MCLP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 760 0 0 {name=MCLP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 740 730 0 0 {name=l112 sig_type=std_logic lab=clamp2}
 C {lab_pin.sym} 700 760 0 0 {name=l113 sig_type=std_logic lab=enb3}
 C {lab_pin.sym} 740 790 0 0 {name=l114 sig_type=std_logic lab=clamp_mid}
 C {lab_pin.sym} 740 760 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {strong clamp once enb3 rises, holds vg at ground while off; 0.6u for the one gate} 780 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 760 0 0 {name=MCLP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {strong clamp once enb3 rises, holds vg at ground while off; 1u, kept as a load on enb3} 780 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 760 0 0 {name=MCLP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1000 730 0 0 {name=l116 sig_type=std_logic lab=clamp_mid}
 C {lab_pin.sym} 960 760 0 0 {name=l117 sig_type=std_logic lab=enb1}
 C {lab_pin.sym} 1000 790 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 760 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {lets the strong clamp go as soon as en rises; 0.6u like Mclp2} 1040 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 760 0 0 {name=MCAS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {lets the strong clamp go as soon as en rises; 1u, kept as a load on enb1} 1040 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 760 0 0 {name=MCAS2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 1520 730 0 0 {name=l120 sig_type=std_logic lab=clamp}
 C {lab_pin.sym} 1480 760 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 790 0 0 {name=l122 sig_type=std_logic lab=clamp2}
 C {lab_pin.sym} 1520 760 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {lower cascode at VDD: clamp2 stays below VDD - Vt for the clamps, and the two cascodes split VIN + VDD; 1u like Mcas} 1560 720 0 0 0.2 0.2 {}
+T {lower cascode at VDD: clamp2 stays below VDD - Vt for the clamps, and the two cascodes split VIN + VDD; 1.5u like Mcas} 1560 720 0 0 0.2 0.2 {}

@@ -26,7 +26,7 @@ C {lab_pin.sym} 280 130 0 0 {name=l104 sig_type=std_logic lab=vg0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MSW0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-T {6u for at most 250 Ohm at ss_cold over 0.15 to 0.95 V: 219 Ohm in the inmux bench (schematic), where 5u gave 263 Ohm; body at vss} 660 60 0 0 0.2 0.2 {}
+T {6u for at most 250 Ohm at ss_cold over 0.15 to 0.95 V: 226 Ohm in the inmux bench (schematic), where 5u gave 263 Ohm; body at vss} 660 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 70 0 0 {name=l105 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 580 100 0 0 {name=l106 sig_type=std_logic lab=vg0}
 C {lab_pin.sym} 620 130 0 0 {name=l107 sig_type=std_logic lab=ch0}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 280 350 0 0 {name=l115 sig_type=std_logic lab=vg1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MSW1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-T {6u for at most 250 Ohm at ss_cold over 0.15 to 0.95 V: 219 Ohm in the inmux bench (schematic), where 5u gave 263 Ohm; body at vss} 660 280 0 0 0.2 0.2 {}
+T {6u for at most 250 Ohm at ss_cold over 0.15 to 0.95 V: 226 Ohm in the inmux bench (schematic), where 5u gave 263 Ohm; body at vss} 660 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 290 0 0 {name=l116 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 580 320 0 0 {name=l117 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 620 350 0 0 {name=l118 sig_type=std_logic lab=ch1}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 280 570 0 0 {name=l126 sig_type=std_logic lab=vg2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 540 0 0 {name=MSW2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-T {6u for at most 250 Ohm at ss_cold over 0.15 to 0.95 V: 219 Ohm in the inmux bench (schematic), where 5u gave 263 Ohm; body at vss} 660 500 0 0 0.2 0.2 {}
+T {6u for at most 250 Ohm at ss_cold over 0.15 to 0.95 V: 226 Ohm in the inmux bench (schematic), where 5u gave 263 Ohm; body at vss} 660 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 510 0 0 {name=l127 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 580 540 0 0 {name=l128 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 620 570 0 0 {name=l129 sig_type=std_logic lab=ch2}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 280 790 0 0 {name=l137 sig_type=std_logic lab=vg3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 760 0 0 {name=MSW3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-T {6u for at most 250 Ohm at ss_cold over 0.15 to 0.95 V: 219 Ohm in the inmux bench (schematic), where 5u gave 263 Ohm; body at vss} 660 720 0 0 0.2 0.2 {}
+T {6u for at most 250 Ohm at ss_cold over 0.15 to 0.95 V: 226 Ohm in the inmux bench (schematic), where 5u gave 263 Ohm; body at vss} 660 720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 730 0 0 {name=l138 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 580 760 0 0 {name=l139 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 620 790 0 0 {name=l140 sig_type=std_logic lab=ch3}
