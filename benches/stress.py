@@ -30,6 +30,7 @@ PROJECT_FILES = ["spice/alpsar.spice", "spice/sar_ctrl_cosim.spice", "benches/fi
 GROUPS = [("bootstrap", "boot"), ("topswitch", "switch"), (r"dacdrv(_\w+)?", "driver"), ("inmux", "mux")]
 FLOATING = ["xdut.xcore.vinp", "xdut.xcore.vinn"]
 TRACK = "xdut.trk_in"
+TURN_OFF = 20e-9  # the input bootstraps have turned off, and the drivers not yet started
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 PASSIVE = re.compile(r"cap_\w+|cparasitic|rppd|rhigh|rsil")
 GROUND = {"0", "gnd"}
@@ -211,26 +212,33 @@ def figures(stress, vdd):
 
 
 def floating_excursion(columns, vdd, start):
-    """Range of the input nodes while the input switches are open, and their largest move from the held value."""
+    """How the input nodes move while the input switches are open.
+
+    The input bootstraps pull their node down as they turn off (drop), and the
+    bottom plates kick it behind the open input switches from then on (kick).
+    """
     time = columns["time"]
     falls = edges(time, columns[TRACK], vdd / 2, rising=False)
     rises = edges(time, columns[TRACK], vdd / 2, rising=True)
     falls = falls[falls >= start]
     if falls.size == 0:
         raise ValueError("the input switches never open after the reset")
-    low, high, kick = np.inf, -np.inf, 0.0
+    low, high, drop, kick = np.inf, -np.inf, 0.0, 0.0
     for fall in falls:
         later = rises[rises > fall]
         end = later[0] if later.size else time[-1]
+        if end < fall + TURN_OFF:
+            raise ValueError(f"the input switches close again {(end - fall) * 1e9:.1f} ns after opening")
         inside = (time >= fall) & (time < end)
+        driven = (time >= fall + TURN_OFF) & (time < end)
         for node in FLOATING:
             if node not in columns:
                 raise ValueError(f"no column for node {node}")
-            held = float(np.interp(fall, time, columns[node]))
-            part = columns[node][inside]
-            low, high = min(low, float(part.min())), max(high, float(part.max()))
-            kick = max(kick, float(np.max(np.abs(part - held))))
-    return {"float_min_v": low, "float_max_v": high, "float_kick_v": kick}
+            held, settled = np.interp([fall, fall + TURN_OFF], time, columns[node])
+            low, high = min(low, float(columns[node][inside].min())), max(high, float(columns[node][inside].max()))
+            drop = max(drop, float(abs(held - settled)))
+            kick = max(kick, float(np.max(np.abs(columns[node][driven] - settled))))
+    return {"float_min_v": low, "float_max_v": high, "float_drop_v": drop, "float_kick_v": kick}
 
 
 # DECK

@@ -282,13 +282,15 @@ def floating_record(vinp, vinn, track):
 TRACKING = np.where((TIME > 30e-9) & (TIME < 40e-9) | (TIME > 80e-9), 1.2, 0.0)
 
 
-def test_known_kick_while_the_multiplexer_is_open():
-    kick = np.where((TIME > 50e-9) & (TIME < 60e-9), 0.03, 0.0)
-    vinp = 0.95 - kick
+def test_known_drop_and_kick_while_the_multiplexer_is_open():
+    drop = np.where(TIME > 45e-9, 0.8, 0.0)
+    kick = np.where((TIME > 65e-9) & (TIME < 70e-9), 0.03, 0.0)
+    vinp = 0.95 - drop - kick
     vinn = 0.15 + np.where(TIME > 80e-9, 0.8, 0.0) + kick / 2
     values = stress.floating_excursion(floating_record(vinp, vinn, TRACKING), 1.2, 20e-9)
+    assert values["float_drop_v"] == pytest.approx(0.8)
     assert values["float_kick_v"] == pytest.approx(0.03, abs=1e-6)
-    assert values["float_min_v"] == pytest.approx(0.15)
+    assert values["float_min_v"] == pytest.approx(0.12)
     assert values["float_max_v"] == pytest.approx(0.95)
 
 
@@ -296,6 +298,13 @@ def test_tracking_moves_are_not_kicks():
     vinn = np.where(TIME > 80e-9, 0.95, 0.15)
     values = stress.floating_excursion(floating_record(0.55, vinn, TRACKING), 1.2, 20e-9)
     assert values["float_kick_v"] == pytest.approx(0.0, abs=1e-9)
+    assert values["float_drop_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_opening_shorter_than_the_turn_off_fails():
+    track = np.where((TIME > 30e-9) & (TIME < 40e-9) | (TIME > 50e-9), 1.2, 0.0)
+    with pytest.raises(ValueError):
+        stress.floating_excursion(floating_record(0.55, 0.55, track), 1.2, 20e-9)
 
 
 def test_input_switches_that_never_open_fail():
