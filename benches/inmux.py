@@ -42,6 +42,8 @@ def staircase(levels, shift=0.0, second=None):
 
 
 def write_deck(folder, header, netlist, levels=LEVELS):
+    # The switch drops about 10 mV on a level of up to 0.95 V, so the tolerance is
+    # ten times tighter than in the converter decks.
     stop = len(levels) * PERIOD
     lines = ["alpsar input multiplexer, selected switch resistance",
              f'.include "{header}"', f'.include "{netlist}"',
@@ -120,7 +122,7 @@ def figures(result):
             "inmux_vgs_min_v": float(min(result["gate"])),
             "inmux_on_ns": float(max(result["on"])) * 1e9,
             "inmux_off_ns": float(max(result["off"])) * 1e9,
-            "inmux_off_current_na": result["leak"] * 1e9}
+            "inmux_off_current_pa": result["leak"] * 1e12}
 
 
 def main():

@@ -32,7 +32,7 @@ def test_known_resistance_and_gate_drive():
     assert values["inmux_ron_min_ohm"] == pytest.approx(200.0, rel=1e-6)
     assert values["inmux_ron_spread_pct"] == pytest.approx(0.0, abs=1e-4)
     assert values["inmux_vgs_min_v"] == pytest.approx(1.0)
-    assert values["inmux_off_current_na"] == pytest.approx(0.002)
+    assert values["inmux_off_current_pa"] == pytest.approx(2.0)
     assert values["inmux_on_ns"] == pytest.approx(0.5, abs=0.5)
     assert values["inmux_off_ns"] == pytest.approx(0.5, abs=0.5)
 
