@@ -5,7 +5,9 @@ The plan was reviewed against the specification before design work started, and 
 second reading added one case on the order of the sampling switches (R8). The
 review of the first circuit added R9 to R11, the review of the plan for the
 drawn array, the model and the logic flow added R12 to R16, and the review of the
-specification as built and of the plan for the work after it added R17 to R23. Each finding below
+specification as built and of the plan for the work after it added R17 to R23, and the review of
+the margins work as built and of the plan for the multiplexer and the calibration added R24 to
+R29. Each finding below
 holds for the design as it was then, and the fix is in the design. The last column
 names the test or run that covers it, or says that the part is not built yet.
 
@@ -239,9 +241,9 @@ names the test or run that covers it, or says that the part is not built yet.
        the same codes. current is summed from a run of the analog blocks with
        the control in d_cosim and a run of the synthesized control alone, as
        current_slow is. The offset search takes nine steps over the same
-       200 mV, and the sampling run has a 1 ns step cap. The channel change
-       inside dc with scan on comes with the input multiplexer, which is not
-       built yet.
+       200 mV, and the sampling run has a 1 ns step cap. dc runs with scan on
+       since the input multiplexer was built, so every one of its codes is the
+       first after a channel change, without a bench of its own.
      - make check's run times and CPU time, recorded in the README;
        doc/failures.rst holds each cut with its runs before and after
    * - R23
@@ -252,3 +254,70 @@ names the test or run that covers it, or says that the part is not built yet.
      - The correction is accumulated over the last slots, within a budget of
        300 cells, with slack and the logic's current checked again.
      - Not built yet (foreground calibration)
+   * - R24
+     - dc compared the model's codes, drawn with comparator noise (135 uV rms
+       at tt) and kT/C noise, with a transient that has no noise. An input
+       0.1 LSB above a code edge then converts one code low in about a third
+       of the model's draws while the transistors and the noiseless model
+       agree, so model_agreement could read 1 LSB, its limit, on a design with
+       no modelling error.
+     - medium (margin of a locked row)
+     - dc's model_diff_lsb compares the transistors with the model run with its
+       noise sources off (alpsar.model.noiseless), and dc prints the noisy
+       model's code of every input beside it (model_noisy_code_K).
+     - model_agreement in dc at every corner; the pytest case
+       test_noiseless_model_gives_the_ideal_code_just_above_an_edge
+   * - R25
+     - Calibration words in 1/8 LSB round each of the eight coarse half errors
+       by up to 1/16 LSB, about 0.1 LSB rms in all, no better than the
+       uncalibrated converter.
+     - serious (a feature with no effect)
+     - Words of 8 bits in 1/32 LSB within +-4 LSB, dout_cal with five
+       fractional bits, fitted weights within 0.02 LSB rms.
+     - Not built yet (foreground calibration)
+   * - R26
+     - A calibrated value judged against the centre of its code's input
+       interval errs by at least half the sample's largest DNL even with exact
+       weights, since two search paths that end on one code carry inputs whose
+       centres differ by the weight error.
+     - serious (a row that fails by construction)
+     - Judge dout_cal against the value that the sample's true half weights
+       give for the same decisions, after an endpoint fit, within 0.12 LSB.
+     - Not built yet (foreground calibration)
+   * - R27
+     - Words applied at the next slot 0 with several writes in a conversion need
+       a written and an applied bank, about 500 cells, and held word flops on
+       clk take supply_slow from 34 uA to about 68 uA against its stretch limit
+       of 40 uA.
+     - serious (cell budget, stretch row)
+     - One bank of eight words, each behind its own clock gate, one pending
+       register, cal_busy and readback; the multiplexer and the calibration
+       together within 350 cells after synthesis, with slack and supply_slow
+       checked again.
+     - Not built yet (foreground calibration). The multiplexer's share so far:
+       the flow's synthesis maps the control to 401 cells against 375 before
+       it (flow, tt)
+   * - R28
+     - The plan's base of 143 to 167 run-minutes with the priced additions,
+       the larger control's run over a fast conversion made in both current and
+       current_slow, and the multiplexer's 168 MOS in every converter deck gave
+       203 to 237 run-minutes.
+     - serious (CI)
+     - supply_fast and supply_slow from one bench, so that the control's run
+       over a fast conversion is made once; dc timed at tt with the
+       multiplexer before the whole run, and each addition priced in the
+       README's run-time table.
+     - make check's run times, recorded in the README. The single supply
+       bench is not built: the locked rows read figures of two benches and
+       benches share no results, so it stands in signoff/pending
+       (supply-one-bench)
+   * - R29
+     - The multiplexer's switch, a bootstrapped NMOS with its body at vss,
+       spreads its resistance about 57 % over 0.15 to 0.95 V at ss_cold, since
+       its threshold rises with the source, and no width meets a 20 % spread.
+     - minor
+     - 250 Ohm at ss_cold as the only budget of the switch, and the sampling
+       run samples through the multiplexer, so that sampling_thd and the
+       model's front end see its spread.
+     - inmux_resistance (inmux at ss_cold); sampling_thd and
+       sampling_crosstalk in the model bench's sampling run at every corner
