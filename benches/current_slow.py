@@ -149,6 +149,11 @@ SHUNT = ".options rshunt=1e12"
 # tenth of either supply row's margin, in two thirds of the time.
 TOLERANCE = ".options reltol=1e-3"
 LOGIC_TOLERANCE = ".options reltol=3e-4"
+# With the channel register the slot clock gate drives 68 flops, and the run over a fast
+# conversion stopped with "timestep too small" on clk a nanosecond after a clock edge, as the
+# slot clock crossed mid-rail, at 3e-4, 1e-4 and 1e-3 alike. A step cap of the clock's
+# 0.5 ns edge lets it finish (doc/failures.rst, "Control run stopped on the slot clock edge").
+LOGIC_STEP = 0.5e-9
 
 
 def deck(title, includes, body, control):
@@ -244,7 +249,7 @@ def conversion_deck(folder, kit):
     start = T0 + TCLK + TCLK / 4
     end = start + SLOTS * TCLK
     body = LOGIC_TOLERANCE + "\n" + logic_circuit(False, source) + f""".save v(trk_top) i(vsupply)
-.tran 2n {seconds(end + 5e-9)}
+.tran 2n {seconds(end + 5e-9)} 0 {seconds(LOGIC_STEP)}
 """
     control = f"""meas tran conv_start when v(trk_top)=$&vhalf rise=1 td={seconds(T0 - TCLK / 2)}
 meas tran conv_end when v(trk_top)=$&vhalf rise=1 td={seconds(T0 + (SLOTS - 0.5) * TCLK)}

@@ -767,3 +767,76 @@ Tried and not kept:
 - In a mismatch sample the settling run takes about 10 s of about 25 s. The rest,
   not broken down here, holds ngspice's start, the array run (under 1 s) and the
   model's 655,360 conversions, so no further simulated work was found to cut.
+
+Multiplexer bootstrap scaled down too far
+-----------------------------------------
+
+The multiplexer's bootstrap (bootstrap_mux) began as the input bootstrap with
+every device scaled to one 6 um switch. Two of the scaled devices put a device
+past VDD + 0.1 V in stress: Mbot at 2.4 um let the edge of en2 through Mgp lift
+boot_bot, leaving 1.422 V across Mchg at ff_hot, and Mgp at 0.8 um let the kick of
+enb1 through Mn2 put 1.188 V across Mn2 at ss_cold.
+
+Cause: the edges of the enable chain couple into boot_bot, vg and en2 through the
+gates that they drive, and a lighter node moves further. Scaling those gates
+with the boost capacitor scaled the loads that hold the nodes still.
+
+Fix: the boost capacitor, the charge and pass devices and the gate wire are
+scaled (0.6 of the input bootstrap's), while the enable chain and every device
+that it drives keep their widths: Mbot stays at 4 um, Mgp and Mgpc at 1.2 um, and
+the cascodes at 1.5 um. stress with the multiplexer then met its margin at every
+corner (schematic, extracted array).
+
+Multiplexer switch over its resistance budget
+---------------------------------------------
+
+A 5 um switch gave 263 Ohm at ss_cold in the inmux bench (schematic), against the
+plan's 250 Ohm over 0.15 to 0.95 V.
+
+Cause: at 1.08 V and -40 C the slow transistor's threshold leaves the least gate
+drive at the top of the range, where the bootstrap gives about 0.96 V above the
+channel.
+
+Fix: the switch is 6 um wide, which gave 226 Ohm (inmux, ss_cold, schematic).
+
+Channel register cleared by the reset
+-------------------------------------
+
+The control's first channel register was reset with the other slot registers, and
+the multiplexer enables decoded channel and trk_in per channel. A reading of the
+reset path, not a bench, found that a reset taken while trk_in was still high
+clears the channel in the same instant as the phase flops behind trk_in, so the
+enable of channel 0 could pulse for the gates' delay while the selected channel's
+switch was still opening.
+
+Fix: the channel register has no reset of its own. It is loaded on the slot
+clock edge that starts slot 0 with slow, before the first tracking after reset,
+and a scan restarts at channel 0 there because started is still low. The reset
+test starts the netlist from unknown nets and counts no unknown output from the
+reset on, so the enables are known while the register waits for its first load.
+
+Control run stopped on the slot clock edge
+------------------------------------------
+
+With the channel register the slot clock gate drives 68 flops, where it drove 64.
+The supply-current benches' run of the synthesized control over a fast conversion
+(reltol 3e-4, tt) then stopped with "timestep too small" on clk at 225.9 ns, a
+nanosecond after a rising clock edge, in both current and current_slow. The same
+run stopped in the same way at reltol 1e-4 (576 ns), at 1e-3 with and without
+trapezoidal integration (126 to 451 ns), with a 1 ns print step (826 ns), with
+vntol 10 uV and abstol 10 pA (226 ns), with cshunt 0.1 fF (176 ns) and with 20 fF on
+clk (576 ns). The control of the previous design still finished on the same
+machine (43.46 pC).
+
+Cause: synthesis puts no buffer behind the clock gate, so the slot clock rises in
+about a nanosecond through the gates of all its flops. A run with every node saved
+showed the internal gates of the flops' clock inverters crossing mid-rail together
+as the solver failed, and the trapezoidal run ringing on clk from point to point
+after the edge. The routed control buffers this net (README, Layout), so the
+stall belongs to the synthesized netlist that the supply benches simulate.
+
+Fix: the run caps its step at 0.5 ns, the clock's own edge. At tt it finished in
+647 s (3960 points) with 45.84 pC a conversion, against 45.28 pC at reltol 1e-4
+with the same cap (787 s) and 45.99 pC with a 0.25 ns cap (725 s), runs made by
+hand on the decks of ``signoff sim``. The cap does not make the run safe at 1e-3,
+which still stopped at 126 ns.

@@ -336,6 +336,11 @@ def test_control_run_over_a_conversion_is_at_3e_4(decks):
     assert text.index(".options reltol=3e-4") < text.index(".tran")
 
 
+def test_control_run_over_a_conversion_caps_its_step_at_the_clock_edge(decks):
+    text = bench.conversion_deck(decks, decks / "kit_cells.spice")
+    assert re.search(r"(?m)^\.tran 2n [0-9.]+n 0 0\.5n$", text)
+
+
 @pytest.mark.parametrize("build", [bench.analog_deck, current.analog_deck])
 def test_analog_runs_are_at_1e_3(decks, build):
     assert re.search(r"(?m)^\.options reltol=1e-3$", build(decks, decks / "kit_cells.spice"))
