@@ -177,7 +177,10 @@ def write_deck(folder, header, netlist, vdd):
               "* The top plates start floating in slot 4, as in the converter decks.",
               ".options rshunt=1e12",
               f".nodeset v(cmp)=0 v(xcore.cmpb)={vdd}",
-              ".options method=gear reltol=1e-4",
+              # At 3e-4 the run takes about a fifth fewer points than at 1e-4, and moved sampling_thd_db
+              # by at most 0.71 dB, the crosstalk by 0.94 dB and the SNDR by 0.01 dB at the three
+              # corners. At 1e-3 it stopped with "timestep too small" on vreft at tt and ff_hot.
+              ".options method=gear reltol=3e-4",
               ".save v(xcore.vinp) v(vcm) v(trk_top) v(xcore.topp) v(xcore.topn) v(xcore.vgp) v(xcore.vgtp)",
               # A 1 ns step cap, above the 0.5 ns print step, takes 30 % fewer points and moved
               # sampling_thd_db by 0.8 dB at most. At 2 ns the run stopped with "timestep too small".

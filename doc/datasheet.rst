@@ -24,19 +24,20 @@ Block diagram
 
 ::
 
-              vreft  vcm  vrefb          ibias                     clk rst_n slow
-                 |    |     |              |                        |    |    |
-            +---------+  +------+       +--------+  +-----------+  +--------------+
- vinp ------| dacdrv  |--| cdac |-topp--|        |  |           |  |              |--> dout[9:0]
-            | x20     |  |  p   |       | preamp |--| strongarm |--|   sar_ctrl   |--> valid
- vinn ------| dacdrv  |--| cdac |-topn--|        |  |           |  |              |
-            | x20     |  |  n   |       +--------+  +-----------+  +--------------+
-            +---------+  +------+                                         |
-              bootstrap x4, topswitch x2                                   |
-                 ^                                                         |
-                 +---- trk_in, trk_top, drv_en, dacp/dacn[19:0], cmp_clk, mode
+                      vreft  vcm  vrefb          ibias                  clk rst_n slow chan[1:0] scan
+                         |    |     |              |                     |    |    |      |      |
+          +-------+  +---------+  +------+       +--------+  +-----------+  +--------------------------+
+ ch0p-3p -| inmux |--| dacdrv  |--| cdac |-topp--|        |  |           |  |                          |--> dout[9:0]
+          |   p   |  | x20     |  |  p   |       | preamp |--| strongarm |--|         sar_ctrl         |--> dout_chan[1:0]
+ ch0n-3n -| inmux |--| dacdrv  |--| cdac |-topn--|        |  |           |  |                          |--> valid
+          |   n   |  | x20     |  |  n   |       +--------+  +-----------+  +--------------------------+
+          +-------+  +---------+  +------+                                               |
+              ^        bootstrap x4, topswitch x2                                        |
+              |           ^                                                              |
+              +-----------+---- mux_en[3:0], trk_in, trk_top, drv_en, dacp/dacn[19:0], cmp_clk, mode
 
-Each input is sampled on the bottom plates of its own array of 1024 units while
+The multiplexer passes the selected channel pair to the two input nodes, one
+bootstrapped NMOS switch a pin. Each input is sampled on the bottom plates of its own array of 1024 units while
 the top plates are held at VCM. The drivers then set both arrays to mid-scale, and
 the preamp and the StrongARM latch compare the two top plates once a slot.
 
@@ -53,9 +54,10 @@ Pins
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V, shared by the analog blocks and the control
-   * - vinp, vinn
+   * - ch0p, ch0n to ch3p, ch3n
      - input
-     - 0.15 to 0.95 V each around a 0.55 V common mode, 1.6 Vpp differential full scale
+     - Four differential channels, 0.15 to 0.95 V each pin around a 0.55 V common mode, 1.6 Vpp
+       differential full scale
    * - vreft, vrefb, vcm
      - input
      - 0.95, 0.15 and 0.55 V from outside
@@ -71,9 +73,18 @@ Pins
    * - slow
      - input
      - 1 selects 156.25 kS/s, taken once a conversion at slot 0
+   * - chan[1:0]
+     - input
+     - Channel of the next conversion, taken at slot 0 with slow, read while scan is low
+   * - scan
+     - input
+     - 1 steps the channel by one every conversion (0, 1, 2, 3, 0 ...), taken at slot 0
    * - dout[9:0]
      - output
      - Offset binary, 0 at -FS and 1023 at +FS, one LSB of 1.5625 mV
+   * - dout_chan[1:0]
+     - output
+     - Channel of the code on dout, loaded with it
    * - valid
      - output
      - One clock high when dout is loaded
@@ -92,7 +103,8 @@ slow mode, so a conversion takes 0.8 us or 6.4 us.
      - Event
    * - 0
      - Every half is driven to VREFT in the first half clock, then the drivers release and the
-       input switches track from mid-slot. The slow pin is taken here.
+       input switches and the selected channel's multiplexer switch track from mid-slot. slow,
+       chan and scan are taken at the edge that starts the slot.
    * - 1, 2
      - Tracking (125 ns in fast mode)
    * - 3
@@ -102,13 +114,21 @@ slow mode, so a conversion takes 0.8 us or 6.4 us.
      - Decisions 1 to 12. The array moves at the start of the slot, and the comparator fires in
        the low phase of the slot's last clock.
    * - next 0
-     - The twelfth decision is registered, dout is loaded and valid is high for one clock.
+     - The twelfth decision is registered, dout and dout_chan are loaded and valid is high for
+       one clock.
 
 The code of a sample therefore appears 13 slots after its sampling instant
 (650 ns in fast mode, 5.2 us in slow mode). The mode register resets to fast, so
 after reset the control holds the switches open for one fast slot and then starts
 a conversion. The first valid comes at the end of the first whole conversion, and
-a conversion that has started keeps its mode.
+a conversion that has started keeps its mode and its channel.
+
+A channel set on chan therefore applies from the tracking phase that follows the
+next slot 0, and its code leaves 13 slots after that conversion's sampling
+instant, with the channel on dout_chan. With scan high the first conversion after
+reset is on channel 0 and each later one on the next channel; a scan switched on
+while converting steps on from the channel of the conversion before. The
+unselected channels' switches hold their gates at vss.
 
 Operating conditions
 --------------------
@@ -137,7 +157,7 @@ Operating conditions
      - 40 %
      - 50 %
      - 60 %
-   * - Input source impedance, each leg
+   * - Input source impedance, each leg of each channel
      -
      -
      - 1 kOhm
@@ -150,7 +170,7 @@ Operating conditions
      - 5 uA
      -
 
-Every figure below was simulated with the input through 1 kOhm in each leg, each
+Every figure below was simulated with each channel through 1 kOhm in each leg, each
 reference and VCM through 200 Ohm with no decoupling capacitor beside the
 on-chip wire load, the clock through 50 Ohm with 0.5 ns edges and IBIAS from a
 current source with 10 MOhm beside it.
@@ -305,9 +325,99 @@ same bench makes: the capacitances of the extracted arrays, the settling of an
 MSB and an LSB half group through their drivers and the references, the preamp's
 gain, bandwidth and noise from .noise (1 kHz to 10 GHz), the latch's noise as an
 estimate for its integration phase, and the front end's sampled error from a
-transistor run of 11 samples of a full-scale sine. ngspice has no periodic noise
+transistor run of 17 samples of a full-scale sine on channel 0 through the
+multiplexer, with full-scale sines on the three unselected channels. ngspice has no periodic noise
 analysis and its devices are silent in transient, so every noise figure is an
 estimate from .noise. The methods are in doc/blocks.rst.
+
+Input multiplexer
+-----------------
+
+Each side holds four 6 um NMOS switches from the channel pins to its input node,
+each with its own bootstrap (bootstrap_mux), the input bootstrap with its boost
+capacitor (294 fF) and its charge and pass devices at 0.6 of their size for the
+one switch. The selected channel's bootstrap follows trk_in, so its switch tracks
+with the input switches, and the other three hold their gates at vss. The input
+node between the multiplexer and the input switches floats from the end of
+tracking to the next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Figure (bench)
+     - Limit
+     - ss_cold
+     - Source
+   * - On-resistance, largest over 0.15 to 0.95 V (inmux)
+     - at most 250 Ohm
+     - @@ron_max
+     - schematic
+   * - On-resistance, smallest over 0.15 to 0.95 V (inmux)
+     -
+     - @@ron_min
+     - schematic
+   * - Spread of the on-resistance over the range (inmux)
+     -
+     - @@spread
+     - schematic
+   * - Least gate drive above the channel (inmux)
+     -
+     - @@vgs
+     - schematic
+   * - Turn-on to 90 % of the gate drive / turn-off to 0 V (inmux)
+     -
+     - @@onoff
+     - schematic
+   * - Current into an unselected channel pin (inmux)
+     -
+     - @@leak
+     - schematic
+
+The inmux bench (ss_cold, where the switch has its least gate drive) drives
+channel 0 through a staircase of nine levels from 0.15 to 0.95 V with a 2.3 pF
+capacitor standing for the side's input switches and array, and reads the
+resistance from a test current of either sign through 1 kOhm. The unselected
+channels sit at 0.15, 0.95 and 0.55 V. The spread over the range is judged by the
+sampling distortion with the multiplexer in the sampling run, not by a limit of
+its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 13 11 11 11 22
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Sampling distortion on channel 0, harmonics 2 to 5 (model bench's sampling run)
+     - at most -62.6 dB
+     - @@thd_tt
+     - @@thd_ss
+     - @@thd_ff
+     - transistors, extracted array
+   * - Crosstalk from the unselected channels, full scale (model bench's sampling run)
+     - at most -70 dB
+     - @@xt_tt
+     - @@xt_ss
+     - @@xt_ff
+     - transistors, extracted array
+   * - Margin of the worst multiplexer device to VDD + 0.1 V (stress)
+     - at least 0
+     - @@mux_tt
+     - @@mux_ss
+     - @@mux_ff
+     - transistors, extracted array
+
+The sampling run converts a full-scale 588 kHz sine on channel 0, 17 samples at
+the control's edges, while the three unselected channels carry full-scale sines
+on the DFT bins left over (1, 4 and 7). The crosstalk is the largest of those
+bins against full scale; harmonics 6 to 8 of the selected sine fold onto the same
+bins, so it holds them as well. stress converts in scan with full scale of
+opposite sign on neighbouring channels, so every off switch has full scale across
+it, at every corner and at ss, 1.08 V, 85 C.
 
 Supply and reference currents
 -----------------------------

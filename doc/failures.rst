@@ -840,3 +840,36 @@ Fix: the run caps its step at 0.5 ns, the clock's own edge. At tt it finished in
 with the same cap (787 s) and 45.99 pC with a 0.25 ns cap (725 s), runs made by
 hand on the decks of ``signoff sim``. The cap does not make the run safe at 1e-3,
 which still stopped at 126 ns.
+
+CI over its run-minute budget with the multiplexer
+--------------------------------------------------
+
+The multiplexer puts 168 MOS devices (two inmux cells, each with four switches
+and four bootstraps of 20 devices) into every converter deck. The demo at tt took 238.0 s against 182.8 s
+for the design before it, run side by side under the same load with the same
+number of time points (7116 against 7091), so each converter deck costs about 1.3
+times as much. Timed by ``signoff sim`` with other runs on the machine, dc took
+668 s at tt (465 to 488 s before), modes 887 s (580 to 653 s), the model 462 s at
+tt and 472 s at ss_cold (204 to 229 s, its sampling run now 17 samples with four
+channels) and stress 570 to 650 s a run (353 to 398 s). Added to the clean-clone
+run on e44ed94 (143.2 run-minutes) that comes to about 195 to 210 run-minutes,
+against 180 after the multiplexer and 200 in all.
+
+Tried, one bench at one corner with ``signoff sim`` against the same bench at
+its tolerance, both schematics with the extracted array:
+
+- The sampling run of the model bench at reltol 3e-4 took 8721 time points
+  against 10869 at tt, 9060 against 11090 at ff_hot, and 210 s against 303 s at
+  ss_cold. sampling_thd_db moved by 0.64, 0.71 and 0.19 dB (tt, ss_cold, ff_hot),
+  sampling_crosstalk_db by 0.79, 0.94 and 0.77 dB, and the SNDR by at most
+  0.008 dB, all within a tenth of their margins. Kept. At 1e-3 the run stopped
+  with "timestep too small" on vreft at tt (2.90 us) and ff_hot (525 ns), so it
+  was not kept, though at ss_cold it gave 162 s with figures as close.
+- stress at reltol 3e-4 took 344 s at ss_cold (13857 points) and 314 s at ss,
+  1.08 V, 85 C (13406 points), but its margin at ss_cold came out 12.0 mV
+  against 7.4 mV at 1e-4, a move of more than half its margin. Not kept; stress
+  stays at 1e-4.
+- KLU in place of the Sparse solver took the demo from 231 s to 217 s at tt,
+  within what the load moves a run, and was not kept.
+- The supply benches' control run now caps its step at 0.5 ns (note "Control run
+  stopped on the slot clock edge"), which it needs to finish; it took 647 s.

@@ -5,6 +5,10 @@ transceiver on IHP SG13G2. It converts at 1.25 MS/s from a 20 MHz clock, or at
 156.25 kS/s in its low-power mode, from 1.08 to 1.32 V and from -40 to 85 C. The
 input is 1.6 Vpp differential around 0.55 V, so one LSB is 1.5625 mV.
 
+A four-channel differential multiplexer ahead of the front end takes one of
+ch0p/ch0n to ch3p/ch3n, chosen on chan[1:0] or stepped by scan, and each code
+leaves with its channel on dout_chan[1:0].
+
 The search makes twelve decisions for ten bits. The capacitor array is split
 virtually into three 4-bit stages with one-bit overlaps, the coarse thresholds are
 shifted by half a coarse LSB, and an overlap addition corrects the code. A settling
@@ -19,21 +23,23 @@ synthesized netlist of kit cells in the supply-current benches.
 ## Block diagram
 
 ```
-              vreft  vcm  vrefb          ibias                     clk rst_n slow
-                 |    |     |              |                        |    |    |
-            +---------+  +------+       +--------+  +-----------+  +--------------+
- vinp ------| dacdrv  |--| cdac |-topp--|        |  |           |  |              |--> dout[9:0]
-            | x20     |  |  p   |       | preamp |--| strongarm |--|   sar_ctrl   |--> valid
- vinn ------| dacdrv  |--| cdac |-topn--|        |  |           |  |              |
-            | x20     |  |  n   |       +--------+  +-----------+  +--------------+
-            +---------+  +------+                                         |
-              bootstrap x4, topswitch x2                                   |
-                 ^                                                         |
-                 +---- trk_in, trk_top, drv_en, dacp/dacn[19:0], cmp_clk, mode
+                      vreft  vcm  vrefb          ibias                  clk rst_n slow chan[1:0] scan
+                         |    |     |              |                     |    |    |      |      |
+          +-------+  +---------+  +------+       +--------+  +-----------+  +--------------------------+
+ ch0p-3p -| inmux |--| dacdrv  |--| cdac |-topp--|        |  |           |  |                          |--> dout[9:0]
+          |   p   |  | x20     |  |  p   |       | preamp |--| strongarm |--|         sar_ctrl         |--> dout_chan[1:0]
+ ch0n-3n -| inmux |--| dacdrv  |--| cdac |-topn--|        |  |           |  |                          |--> valid
+          |   n   |  | x20     |  |  n   |       +--------+  +-----------+  +--------------------------+
+          +-------+  +---------+  +------+                                               |
+              ^        bootstrap x4, topswitch x2                                        |
+              |           ^                                                              |
+              +-----------+---- mux_en[3:0], trk_in, trk_top, drv_en, dacp/dacn[19:0], cmp_clk, mode
 ```
 
 | Block | Source | Function |
 |---|---|---|
+| inmux | xschem/inmux.sch | One side of the multiplexer: four 6 um NMOS switches from the channel pins to the side's input node, one bootstrap each |
+| bootstrap_mux | xschem/bootstrap_mux.sch | The input bootstrap scaled to one multiplexer switch, its gate following its own channel pin |
 | bootstrap | xschem/bootstrap.sch | Boosted gate at source plus VDD for the input and top-plate switches |
 | topswitch | xschem/topswitch.sch | Top plate to VCM while tracking |
 | cdac | layout/cdac.tcl (Magic), schematic xschem/cdac.sch (written by xschem/cdac_sch.py) | 1024 units of 1.15 x 1.15 um, 20 bottom-plate half groups, dummy ring |
@@ -41,7 +47,29 @@ synthesized netlist of kit cells in the supply-current benches.
 | preamp | xschem/preamp.sch | NMOS pair, tail from IBIAS, tail and loads scaled by the mode |
 | strongarm | xschem/strongarm.sch | Latch, SR latch and its own clock buffer |
 | alpsar | spice/alpsar.spice | Top level, hand-written, with the kit buffer that drives drv_en to the 40 drivers |
-| sar_ctrl | rtl/sar_ctrl.sv | Phases, redundant search, correction, slow-mode clock gate |
+| sar_ctrl | rtl/sar_ctrl.sv | Phases, redundant search, correction, slow-mode clock gate, channel select and scan |
+
+## Channels
+
+The control takes chan[1:0] and scan on the clock edge that starts slot 0, the
+edge at which it also takes slow, so a conversion never changes channel. The
+conversion that starts there tracks the new channel from the middle of slot 0,
+and its code leaves on dout, with that channel on dout_chan[1:0], at the next
+slot 0, when valid is high. With scan high the channel steps by one every
+conversion (0, 1, 2, 3, 0 ...) and chan is not read; the first conversion after
+reset is on channel 0. The selected channel's switch follows trk_in, and the
+other three hold their gates at vss.
+
+Each side of the multiplexer (xschem/inmux.sch) has four 6 um NMOS switches, each
+with its own bootstrap (xschem/bootstrap_mux.sch), the input bootstrap with its
+boost capacitor and pass devices at 0.6 of their size for the one switch. The
+input nodes behind the multiplexer feed the two input bootstraps and the 20
+input switches of their side, and float from the end of tracking to the next.
+Every bench feeds each channel through its own 1 kOhm legs. dc runs with scan
+on and spreads its eight inputs over the four channels, so every code it checks
+is taken right after a channel change; modes, transfer and the supply-current
+benches convert channel 0 through the multiplexer. The multiplexer's figures,
+with the runs that made them, are in doc/datasheet.rst.
 
 ## Layout
 
@@ -98,7 +126,7 @@ needs, at its own corner (alpsar/blocks.py, methods in doc/blocks.rst):
 
 | Bench | Block runs | Record |
 |---|---|---|
-| model | the front end's sampling run (11 samples of a full-scale sine, extracted array), the arrays' capacitances, MSB and LSB settling, the preamp in both modes and the latch | 4096 samples at 600.3 kHz, fast and slow mode, one fixed draw of unit mismatch |
+| model | the sampling run of the multiplexer and the front end (17 samples of a full-scale sine at 588 kHz on channel 0, full-scale sines on the three unselected channels on the DFT bins left over, extracted array), the arrays' capacitances, MSB and LSB settling, the preamp in both modes and the latch | 4096 samples at 600.3 kHz, fast and slow mode, one fixed draw of unit mismatch |
 | mismatch | both arrays' capacitances in one run under the kit's mismatch, MSB and LSB settling | sine histogram of 655,360 samples, 0.1 LSB of DNL resolution |
 | dc | its converter run on transistors, then the arrays, settling, and the preamp and latch in fast mode | the same eight inputs, code by code |
 
@@ -174,8 +202,9 @@ The tools come with the machine image: ngspice with d_cosim and Icarus Verilog,
 xschem, Yosys, Magic, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and the
 sign-off command `signoff`, which the project needs and does not contain, and the
 kit's OpenROAD flow under FLOW_HOME (default /opt/orfs/flow). On a fresh machine,
-a short typical run of the whole converter on transistors, two conversions that
-take under 3 minutes and print their codes:
+a short typical run of the whole converter on transistors, two conversions on
+channel 0 that print their codes and stop on a code from another channel (238 s at tt on this machine with
+seven other runs beside it, schematics with the extracted array):
 
 ```
 bash .ci/setup && make demo
@@ -212,9 +241,11 @@ the locked signoff/comparator.limits.toml for the drawn comparator, which no
 configuration includes until that part is built.
 
 The logic bench (benches/logic_tb.sv, Icarus) runs the control's RTL against a model of the array and
-comparator, with every code in both modes, injected decision errors, and a mode change and a reset in
-every slot. The reset test (benches/reset_tb.sv) starts the synthesized netlist of kit cells, and the RTL,
-from unknown nets and counts every output bit left unknown from the reset on.
+comparator, with every code in both modes, injected decision errors, and a mode change, a channel
+change, scan switched on and off, and a reset in every slot. It checks the channel of every code on
+dout_chan and every change of the multiplexer enables as it happens. The reset test
+(benches/reset_tb.sv) starts the synthesized netlist of kit cells, and the RTL, from unknown nets and
+counts every output bit left unknown from the reset on, dout_chan and the enables included.
 
 ## CI run times
 
