@@ -30,9 +30,11 @@ vchan0_src chan0_src 0 0
 vchan1_src chan1_src 0 0
 vscan_src scan_src 0 {vdd}
 
-* At 1e-3 the deck stopped with "timestep too small" at ff_hot; 3e-4 ran it through.
+* At 1e-3 the deck stopped with "timestep too small" at ff_hot; 3e-4 ran it through. With
+* the multiplexer it stopped at 3e-4 at ss_cold (3.60 us, cause unrecorded), and ran through
+* at 2e-4 (doc/failures.rst, "Converter decks stopped after the multiplexer went in").
 * ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so xtrtol restores 7.
-.options reltol=3e-4 xtrtol=7
+.options reltol=2e-4 xtrtol=7
 
 * The eighth code is loaded at the start of a ninth conversion, so the run ends two clocks
 * later, once valid has fallen. Every clock edge is a breakpoint, so a step cap of half a

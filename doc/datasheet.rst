@@ -180,7 +180,7 @@ A user must provide:
 - An input source of at most 1 kOhm in each leg. The input switches track for
   125 ns, and the sampling figures hold with 1 kOhm.
 - References that stay within 200 Ohm up to the clock's harmonics. The fast mode
-  draws 9.4 uA from the references on average, about 7.5 pC a conversion. A
+  draws 9.4 uA from the references on average, about 7.6 pC a conversion. A
   reference buffer with a higher output impedance needs decoupling, and 56 nF on
   each reference keeps the droop of one conversion under 0.1 LSB (a calculation
   from that charge, not a simulation).
@@ -207,33 +207,33 @@ array, or from the schematic alone.
      - Source
    * - SNDR, fast, 600.3 kHz full scale (model)
      - at least 55 dB
-     - 61.28 dB
-     - 61.44 dB
-     - 60.92 dB
+     - 61.26 dB
+     - 61.51 dB
+     - 60.99 dB
      - model, one fixed draw of unit mismatch
    * - ENOB, fast (model)
      -
-     - 9.89
-     - 9.91
-     - 9.83
+     - 9.88
+     - 9.93
+     - 9.84
      - model
    * - SFDR, fast (model)
      -
-     - 83.8 dB
-     - 81.6 dB
-     - 84.1 dB
+     - 84.5 dB
+     - 82.6 dB
+     - 83.1 dB
      - model
    * - THD, fast (model)
      -
-     - -80.7 dB
-     - -78.9 dB
-     - -81.1 dB
+     - -81.4 dB
+     - -80.3 dB
+     - -82.1 dB
      - model
    * - SNDR, slow, 75.0 kHz full scale (model)
      -
-     - 61.27 dB
-     - 61.57 dB
-     - 60.90 dB
+     - 61.35 dB
+     - 61.64 dB
+     - 61.01 dB
      - model
    * - DNL, worst of 10 mismatch samples (mismatch)
      - at most 0.9 LSB
@@ -271,11 +271,12 @@ array, or from the schematic alone.
      - 0 LSB
      - 0 LSB
      - transistors, extracted array
-   * - Sampling distortion, harmonics 2 to 5 (model bench's sampling run)
+   * - Sampling distortion on channel 0 through the multiplexer, harmonics 2 to 5 (model bench's
+       sampling run)
      - at most -62.6 dB
-     - -88.1 dB
-     - -84.8 dB
-     - -87.8 dB
+     - -87.0 dB
+     - -85.0 dB
+     - -86.2 dB
      - transistors, extracted array
    * - Comparator noise at its input, fast (model)
      -
@@ -351,30 +352,31 @@ tracking to the next.
      - Source
    * - On-resistance, largest over 0.15 to 0.95 V (inmux)
      - at most 250 Ohm
-     - @@ron_max
+     - 225.6 Ohm
      - schematic
    * - On-resistance, smallest over 0.15 to 0.95 V (inmux)
      -
-     - @@ron_min
+     - 149.4 Ohm
      - schematic
    * - Spread of the on-resistance over the range (inmux)
      -
-     - @@spread
+     - 51.0 %
      - schematic
    * - Least gate drive above the channel (inmux)
      -
-     - @@vgs
+     - 0.963 V
      - schematic
    * - Turn-on to 90 % of the gate drive / turn-off to 0 V (inmux)
      -
-     - @@onoff
+     - 1.67 / 2.82 ns
      - schematic
    * - Current into an unselected channel pin (inmux)
      -
-     - @@leak
+     - 0.35 pA
      - schematic
 
-The inmux bench (ss_cold, where the switch has its least gate drive) drives
+The figures of this section come from the sign-off run named in the README
+(Results). The inmux bench (ss_cold, where the switch has its least gate drive) drives
 channel 0 through a staircase of nine levels from 0.15 to 0.95 V with a 2.3 pF
 capacitor standing for the side's input switches and array, and reads the
 resistance from a test current of either sign through 1 kOhm. The unselected
@@ -392,26 +394,21 @@ its own.
      - ss_cold
      - ff_hot
      - Source
-   * - Sampling distortion on channel 0, harmonics 2 to 5 (model bench's sampling run)
-     - at most -62.6 dB
-     - @@thd_tt
-     - @@thd_ss
-     - @@thd_ff
-     - transistors, extracted array
    * - Crosstalk from the unselected channels, full scale (model bench's sampling run)
      - at most -70 dB
-     - @@xt_tt
-     - @@xt_ss
-     - @@xt_ff
+     - -98.2 dB
+     - -100.3 dB
+     - -96.9 dB
      - transistors, extracted array
    * - Margin of the worst multiplexer device to VDD + 0.1 V (stress)
      - at least 0
-     - @@mux_tt
-     - @@mux_ss
-     - @@mux_ff
+     - +27.9 mV
+     - +7.4 mV
+     - +19.3 mV
      - transistors, extracted array
 
-The sampling run converts a full-scale 588 kHz sine on channel 0, 17 samples at
+The sampling run, whose distortion is in the table of electrical
+characteristics, samples a full-scale 588 kHz sine on channel 0, 17 samples at
 the control's edges, while the three unselected channels carry full-scale sines
 on the DFT bins left over (1, 4 and 7). The crosstalk is the largest of those
 bins against full scale; harmonics 6 to 8 of the selected sine fold onto the same
@@ -430,23 +427,24 @@ Supply and reference currents
      - Fast
      - Slow
      - Source
-   * - Supply, analog blocks, bias and control
-     - 112.2 uA
-     - 34.0 uA
+   * - Supply, analog blocks with the multiplexer, bias and control
+     - 115.5 uA
+     - 34.5 uA
      - transistors (current, current_slow)
    * - Limit
      - 250 uA
      - 40 uA (stretch)
      -
    * - References
-     - 9.37 uA
+     - 9.45 uA
      - not simulated
      - transistors (current)
 
 The fast figure adds a run of the analog blocks with the control in d_cosim
-(57.8 uA) to a run of the synthesized control alone over one fast conversion
-(54.3 uA). The slow figure adds the analog blocks over a whole slow conversion
-(21.6 uA) to the control's energy per conversion and per idle clock (12.4 uA).
+(58.2 uA, the multiplexer's bootstraps included) to a run of the synthesized
+control alone over one fast conversion (57.3 uA, 45.8 pC). The slow figure adds
+the analog blocks over a whole slow conversion (21.7 uA) to the control's energy
+per conversion and per idle clock (12.8 uA).
 
 The slow mode switches the same charge once a conversion, so its reference
 current should be near an eighth of the fast mode's, but no bench measures it.
@@ -489,5 +487,7 @@ Rows not met
 
 Every row of the specification is met at the three corners, and the project's
 own rows at the crossings ss, 1.08 V, 85 C and ff, 1.08 V, 85 C are met in CI.
-signoff/pending holds only the parts not built yet: the drawn comparator, the
-input multiplexer and the foreground calibration.
+signoff/pending holds the parts not built yet (the drawn comparator, the
+foreground calibration, and one bench for both supply rows, which the locked rows
+do not allow yet) and one figure of the plan's own budget still missed, the
+settling of the drawn array's MSB at ss_cold (cdac-settling).

@@ -873,3 +873,54 @@ its tolerance, both schematics with the extracted array:
   within what the load moves a run, and was not kept.
 - The supply benches' control run now caps its step at 0.5 ns (note "Control run
   stopped on the slot clock edge"), which it needs to finish; it took 647 s.
+
+Converter decks stopped after the multiplexer went in
+-----------------------------------------------------
+
+The first clean-clone run of ``.ci/run`` with the multiplexer (commit 037de41)
+lost dc at ss_cold and modes at ff_hot: both stopped with "timestep too small",
+cause unrecorded, dc at 3.60 us (4.5 ns after the comparator fired in slot 4 of
+the fifth conversion) and modes at 9.35 us (as the latch fired in slot 14 of the
+first slow conversion). dc at tt and ff_hot and modes at tt and ss_cold met their
+rows in the same run, and every other bench passed.
+
+Cause: not traced to one device. The failing decks, run by hand with every node
+saved, showed:
+
+- at ss_cold, the n-side input node, which floats once the multiplexer and the
+  input switches open together, fell from 0.716 to 0.088 V within 4 ns of the
+  release, and the n-side input bootstrap stayed half off: its gate stalled at
+  0.34 V for 50 ns while its pass device still conducted against the clamp
+  (boot_top at 0.67 V, pass_gate at -0.035 V). The run stopped while the rest of
+  the circuit was quiet, 3 ns after the latch had settled;
+- at ff_hot, the bootstraps turned off cleanly, the input nodes floated at 0.14
+  and 0.15 V, and the run stopped while the latch resolved.
+
+A 10 ns step cap in place of 25 ns stopped at the same instants.
+
+Fix: dc runs at reltol 2e-4 and modes at 3e-4, both with xtrtol 7. On the failing
+decks cut at 3.8 us (dc) and 9.5 us (modes), every tighter setting ran through:
+for dc 2e-4 (8055 points, 279 s), 1e-4 (10275 points, 347 s), 3e-4 with trtol 1
+(13669 points, 418 s), 3e-4 with trtol 3 (9209 points, 304 s) and 3e-4 with chgtol
+1e-15 (14028 points, 399 s); for modes 5e-4 (11037 points, 334 s), 3e-4 (13047
+points, 426 s) and trtol 3 (11302 points, 320 s), against 6563 and 8553 points to
+the stop at the old settings. The whole dc deck at ss_cold at 1e-4 gave the eight
+ideal codes, each from the channel that the scan gives it (565 s, 18303 points).
+With ``signoff sim`` at all three corners (seven runs side by side), dc at 2e-4
+gave the eight ideal codes from the expected channels at tt, ss_cold and ff_hot
+(14821, 14325 and 15255 points, against 12909 and 13263 at 3e-4 at tt and ff_hot),
+and the noiseless and noisy model agreed with every code. modes at 5e-4 met at tt
+but stopped at ss_cold (17.44 us, cause unrecorded) and ff_hot (23.78 us, trouble
+with node vreft). modes at 3e-4 (32003, 30454 and 33693 points, 999 to 1045 s with
+six runs side by side) and at 1e-3 with trtol 1 (36951 to 41198 points, 1100 to
+1190 s) both ran through at every corner, with 128, 471, 682 and 967 in both modes;
+3e-4 was kept as the faster. Against 22012 points at tt at 1e-3, that costs modes
+about 45 % more time.
+
+Left open: the input bootstrap's half-off state at ss_cold follows from its
+source node floating as it turns off. The plan lets the multiplexer open with
+the input switches or after them, never before; opening it when the drivers start
+at slot 4 would hold the input node on the channel while the input bootstraps
+turn off. That timing is not built; the half-off state misses no row, since the
+codes, the stress margins and the sampling figures are met with the timing as
+built.

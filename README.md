@@ -98,10 +98,14 @@ bounds the half-clock paths into the negedge phase flops and the comparator cloc
 gate, and asks every output to follow its clock edge within 5 ns. The flow repairs
 at the slow and fast corners. flow/run.py then times the final database with
 OpenSTA, one corner a run with a 5 % derate, also at 40 MHz at the slow corner,
-and measures the routed GDS with layout/rules.py. The clock tree buffers the 64
-registers behind the slot clock gate in three levels of four. The flow's synthesis
-maps the control to 375 cells, within the plan's 400 for the synthesized control,
-and the routed block holds 487 with its port, fanout, hold and clock buffers. The bench flow in signoff/alpsar.toml runs the
+and measures the routed GDS with layout/rules.py. The clock tree buffers the 68
+registers behind the slot clock gate with a fanout of at most 5, and the 80
+registers on the clock with at most 7. The flow's synthesis maps the control to
+401 cells, against 375 before the channel select and scan went in (the plan
+allows 400 for the control and 350 more for the multiplexer and the calibration
+together), and the routed block holds 544 with its port, fanout, hold and clock
+buffers. Setup slack is +2.85 ns at the slow corner (also at 40 MHz) and +4.04 ns
+at the fast one, hold slack +0.37 and +0.10 ns (flow, in the run of Results). The bench flow in signoff/alpsar.toml runs the
 same script in its own folder, in about 3 minutes on one core. The picture is
 drawn from the routed GDS by `make control-layout`.
 
@@ -110,7 +114,8 @@ drawn from the routed GDS by `make control-layout`.
 ## Model
 
 alpsar/model.py models one conversion as the circuit makes it. The input is held
-with the front end's sampled error and the kT/C of both top plates. The
+with the sampled error of the multiplexer and the front end and the kT/C of both
+top plates. The
 comparator then sees, at each strobe, the threshold that the half groups' own
 capacitances give (top-plate parasitic included), less the residue of every
 past move, and adds its offset and noise. The half groups' capacitances come
@@ -128,14 +133,14 @@ needs, at its own corner (alpsar/blocks.py, methods in doc/blocks.rst):
 |---|---|---|
 | model | the sampling run of the multiplexer and the front end (17 samples of a full-scale sine at 588 kHz on channel 0, full-scale sines on the three unselected channels on the DFT bins left over, extracted array), the arrays' capacitances, MSB and LSB settling, the preamp in both modes and the latch | 4096 samples at 600.3 kHz, fast and slow mode, one fixed draw of unit mismatch |
 | mismatch | both arrays' capacitances in one run under the kit's mismatch, MSB and LSB settling | sine histogram of 655,360 samples, 0.1 LSB of DNL resolution |
-| dc | its converter run on transistors, then the arrays, settling, and the preamp and latch in fast mode | the same eight inputs, code by code |
+| dc | its converter run on transistors with scan on, then the arrays, settling, and the preamp and latch in fast mode | the same eight inputs over the four channels, code by code, against the model with its noise sources off, the noisy model's codes printed beside |
 
 The code density (alpsar/density.py), the sine fit (alpsar/sinefit.py) and the
 code files that both read (alpsar/codes.py) are product code with tests.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit e44ed94
+The figures below come from the clean-clone run of `.ci/run` on commit @@commit
 (signoff run on both configurations, SIGNOFF PASS for each). The array is
 extracted in every converter bench, in the model's block runs and in the array
 bench, and the other blocks are their schematics (signoff's table says "on the
@@ -145,28 +150,30 @@ doc/datasheet.rst gives the figures corner by corner.
 
 | Row | Limit | Worst (where) | Range | Source and bench |
 |---|---|---|---|---|
-| dc_endpoint | at most 2 LSB | 0 LSB (tt) |  | transistors, extracted array, dc |
-| transfer_typical | at most 2 LSB | 0 LSB (tt) |  | transistors, transfer |
-| mode_match | at most 1 LSB | 0 LSB (tt) |  | transistors, modes |
+| dc_endpoint | at most 2 LSB | @@dc_end |  | transistors, extracted array, dc (scan on, eight inputs over the four channels) |
+| transfer_typical | at most 2 LSB | 0 LSB (tt) |  | transistors, transfer (channel 0) |
+| mode_match | at most 1 LSB | @@modes |  | transistors, modes (channel 0) |
 | comparator_offset | within 15 mV | -6.45 mV (tt sample 2) | -6.45 mV to +5.66 mV | schematic, comparator, 30 samples |
-| supply_fast | at most 250 uA | 112.2 uA (tt) |  | transistors, analog run with the control in d_cosim plus the synthesized control alone, current |
-| reference_current | reported | 9.37 uA (tt) |  | transistors, current |
-| supply_slow | at most 40 uA (stretch) | 34.0 uA (tt) |  | transistors, current_slow |
-| model_agreement | at most 1 LSB | 0 LSB (tt) |  | model and transistors, dc |
-| sndr | at least 55 dB | 60.92 dB (ff_hot) | 60.92 dB to 61.44 dB | model, model |
-| sndr_stretch | at least 58 dB (stretch) | 60.92 dB (ff_hot) | 60.92 dB to 61.44 dB | model, model |
+| supply_fast | at most 250 uA | 115.5 uA (tt) |  | transistors, analog run with the control in d_cosim plus the synthesized control alone, current |
+| reference_current | reported | 9.45 uA (tt) |  | transistors, current |
+| supply_slow | at most 40 uA (stretch) | 34.5 uA (tt) |  | transistors, current_slow |
+| model_agreement | at most 1 LSB | @@agree |  | noiseless model and transistors, dc |
+| sndr | at least 55 dB | 60.99 dB (ff_hot) | 60.99 dB to 61.51 dB | model, model |
+| sndr_stretch | at least 58 dB (stretch) | 60.99 dB (ff_hot) | 60.99 dB to 61.51 dB | model, model |
 | dnl | at most 0.9 LSB | 0.224 LSB (ff_hot sample 10) | 0.079 LSB to 0.224 LSB | model, mismatch, 10 samples a corner |
 | missing_codes | none | 0 (tt sample 1) |  | model, mismatch, 10 samples a corner |
 | missing_codes_typical | none (own) | 0 (tt) |  | model, mismatch |
 | logic_bench | no failure | 0 failures (tt) |  | RTL in Icarus, logic |
 | logic_reset | no unknown output | 0 (tt) |  | synthesized netlist and RTL, reset |
 | flow_violations | none | 0 (tt) |  | routed control, flow |
-| flow_setup_slack | at least 0 | +2.86 ns (tt) |  | routed control at slow and fast, 5 % derate, flow |
+| flow_setup_slack | at least 0 | +2.85 ns (tt) |  | routed control at slow and fast, 5 % derate, flow |
 | flow_hold_slack | at least 0 | +0.10 ns (tt) |  | routed control at slow and fast, 5 % derate, flow |
 | control_fanout | at most 8 (own) | 8 (tt) |  | routed control, flow |
-| switch_stress | margin at least 0 (own) | +7.7 mV (ss_cold) | +7.7 mV to +26.8 mV | transistors, stress |
-| switch_stress_ss_low_hot | margin at least 0 (own) | +26.8 mV (ss_cold temp=85) |  | transistors, stress at ss, 1.08 V, 85 C |
-| sampling_thd | at most -62.6 dBc (own) | -84.8 dBc (ss_cold) | -88.1 dBc to -84.8 dBc | transistors, extracted array, the model bench's sampling run |
+| switch_stress | margin at least 0 (own) | +7.4 mV (ss_cold) | +7.4 mV to +26.9 mV | transistors, stress, multiplexer included |
+| switch_stress_ss_low_hot | margin at least 0 (own) | +26.7 mV (ss_cold temp=85) |  | transistors, stress at ss, 1.08 V, 85 C |
+| inmux_resistance | at most 250 Ohm (own) | 225.6 Ohm (ss_cold) |  | schematic, inmux |
+| sampling_thd | at most -62.6 dBc (own) | -85.0 dBc (ss_cold) | -87.0 dBc to -85.0 dBc | transistors, extracted array, the model bench's sampling run through the multiplexer |
+| sampling_crosstalk | at most -70 dB (own) | -96.9 dB (ff_hot) | -100.3 dB to -96.9 dB | transistors, extracted array, the same sampling run |
 | comparator_systematic_offset | within 3 mV (own) | 0.012 mV (tt) |  | schematic, comparator_char |
 | preamp_gain | at least 8 (own) | 8.88 (ff_hot) | 8.88 to 15.56 | schematic, comparator_char |
 | preamp_gain_ff_low_hot | at least 8 (own) | 8.39 (ff_hot vdd=1.08) | 8.39 to 8.62 | schematic, comparator_char at ff, 1.08 V, 85 C |
@@ -182,19 +189,25 @@ doc/datasheet.rst gives the figures corner by corner.
 Both configurations ended SIGNOFF PASS, with every planted fault caught: the
 preamp pair (comparator_systematic_offset), the layout slip (LVS), the carry after
 D4 (logic_bench) and the weight-256 driver's pull-up (missing_codes_typical). dc,
-modes and the model give the ideal code at every input and corner. In the array
-bench the extracted array stays within 0.012 LSB of its endpoint line, and the
-model's view of the same extraction agrees with it within 0.0002 LSB at every code.
+modes and the noiseless model give the ideal code at every input and corner. In
+the array bench the extracted array stays within 0.012 LSB of its endpoint line,
+and the model's view of the same extraction agrees with it within 0.0002 LSB at
+every code.
 
-| Input (LSB) | -499.5 | -387.5 | -219.5 | -91.5 | 100.5 | 324.5 | 484.5 | 509.5 |
+dc converts its eight inputs in scan, so each code is the first after a channel
+change and comes from the channel below:
+
+| Input (LSB) | -499.5 | 509.5 | -387.5 | 484.5 | -219.5 | 324.5 | -91.5 | 100.5 |
 |---|---|---|---|---|---|---|---|---|
-| transistors and model, tt, ss_cold and ff_hot | 12 | 124 | 292 | 420 | 612 | 836 | 996 | 1021 |
+| channel | 0 | 1 | 2 | 3 | 0 | 1 | 2 | 3 |
+| transistors, noiseless and noisy model, tt, ss_cold and ff_hot | 12 | 1021 | 124 | 996 | 292 | 836 | 420 | 612 |
 
-modes converts -383.5, -40.5, 170.5 and 455.5 LSB to 128, 471, 682 and 967 in
+modes converts -383.5, -40.5, 170.5 and 455.5 LSB on channel 0 to @@modescodes in
 both modes at every corner.
 
 The crossings, the comparator mismatch at ss_cold and ff_hot and dc at 40 %
-duty are in doc/crossings.rst.
+duty are in doc/crossings.rst. That record predates the multiplexer: its runs
+were made on the design before it, and have not been made again.
 
 ## Getting started
 
