@@ -150,14 +150,14 @@ doc/datasheet.rst gives the figures corner by corner.
 
 | Row | Limit | Worst (where) | Range | Source and bench |
 |---|---|---|---|---|
-| dc_endpoint | at most 2 LSB | @@dc_end |  | transistors, extracted array, dc (scan on, eight inputs over the four channels) |
+| dc_endpoint | at most 2 LSB | 0 LSB (tt) |  | transistors, extracted array, dc (scan on, eight inputs over the four channels) |
 | transfer_typical | at most 2 LSB | 0 LSB (tt) |  | transistors, transfer (channel 0) |
-| mode_match | at most 1 LSB | @@modes |  | transistors, modes (channel 0) |
+| mode_match | at most 1 LSB | 0 LSB (tt) |  | transistors, modes (channel 0) |
 | comparator_offset | within 15 mV | -6.45 mV (tt sample 2) | -6.45 mV to +5.66 mV | schematic, comparator, 30 samples |
 | supply_fast | at most 250 uA | 115.5 uA (tt) |  | transistors, analog run with the control in d_cosim plus the synthesized control alone, current |
 | reference_current | reported | 9.45 uA (tt) |  | transistors, current |
 | supply_slow | at most 40 uA (stretch) | 34.5 uA (tt) |  | transistors, current_slow |
-| model_agreement | at most 1 LSB | @@agree |  | noiseless model and transistors, dc |
+| model_agreement | at most 1 LSB | 0 LSB (tt) |  | noiseless model and transistors, dc |
 | sndr | at least 55 dB | 60.99 dB (ff_hot) | 60.99 dB to 61.51 dB | model, model |
 | sndr_stretch | at least 58 dB (stretch) | 60.99 dB (ff_hot) | 60.99 dB to 61.51 dB | model, model |
 | dnl | at most 0.9 LSB | 0.224 LSB (ff_hot sample 10) | 0.079 LSB to 0.224 LSB | model, mismatch, 10 samples a corner |
@@ -202,7 +202,7 @@ change and comes from the channel below:
 | channel | 0 | 1 | 2 | 3 | 0 | 1 | 2 | 3 |
 | transistors, noiseless and noisy model, tt, ss_cold and ff_hot | 12 | 1021 | 124 | 996 | 292 | 836 | 420 | 612 |
 
-modes converts -383.5, -40.5, 170.5 and 455.5 LSB on channel 0 to @@modescodes in
+modes converts -383.5, -40.5, 170.5 and 455.5 LSB on channel 0 to 128, 471, 682 and 967 in
 both modes at every corner.
 
 The crossings, the comparator mismatch at ss_cold and ff_hot and dc at 40 %
