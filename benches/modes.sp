@@ -55,10 +55,11 @@ vslow_src slow_src 0 pwl(0 0 {t0+3.5*tconv} 0 {t0+3.5*tconv+0.5n} {vdd})
 * trtol 7 gave the same eight codes as trtol 1 at tt and ss_cold.
 * Every clock edge is a breakpoint, so a step cap of half a clock skips none. It gave the
 * same codes as a 5 ns cap at tt, ss_cold and ff_hot.
-* With the multiplexer the deck stopped at 1e-3 at ff_hot (9.35 us, cause unrecorded), and
-* at 5e-4 at ss_cold and ff_hot. 3e-4 ran it through at every corner with the same codes
-* (doc/failures.rst, "Converter decks stopped after the multiplexer went in").
-.options reltol=3e-4 xtrtol=7
+* With the multiplexer the deck stopped at trtol 7 at ff_hot (9.35 us, cause unrecorded),
+* and at 5e-4 at ss_cold and ff_hot. trtol 3 at 1e-3 ran it through at every corner with
+* the same codes and the fewest points of the settings that did (doc/failures.rst,
+* "Converter decks stopped after the multiplexer went in").
+.options reltol=1e-3 xtrtol=3
 .tran 0.5n {tslow+4*tlong+4*tclk} 0 25n
 
 .include $ROOT/benches/record.spice

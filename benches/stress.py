@@ -272,8 +272,11 @@ def write_deck(folder, header, netlist, nodes, cells=()):
               "vchan0_src chan0_src 0 0",
               "vchan1_src chan1_src 0 0",
               "vscan_src scan_src 0 {vdd}",
+              # A 1 ns step cap takes about an eighth fewer points than the 0.5 ns print step
+              # and moved the margin by at most 0.5 mV (ss_cold, +7.9 mV against +7.4 mV); a
+              # 5 ns cap, or reltol 3e-4, moved it by more than a tenth of the margin.
               ".options method=gear reltol=1e-4",
-              f".tran 0.5n {TSTOP:.6g}"]
+              f".tran 0.5n {TSTOP:.6g} 0 1n"]
     lines.append(".save v(rst_n)")
     lines += ["+ " + " ".join(f"v({name})" for name in chunk) for chunk in chunks]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",

@@ -177,8 +177,10 @@ current source with 10 MOhm beside it.
 
 A user must provide:
 
-- An input source of at most 1 kOhm in each leg. The input switches track for
-  125 ns, and the sampling figures hold with 1 kOhm.
+- A source of at most 1 kOhm in each leg of each channel. The selected channel's
+  switch and the input switches track for 125 ns, and the sampling figures hold
+  with 1 kOhm and the other channels at full scale. A channel's source sees the
+  array only while it is selected and tracking.
 - References that stay within 200 Ohm up to the clock's harmonics. The fast mode
   draws 9.4 uA from the references on average, about 7.6 pC a conversion. A
   reference buffer with a higher output impedance needs decoupling, and 56 nF on

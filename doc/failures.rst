@@ -872,7 +872,14 @@ its tolerance, both schematics with the extracted array:
 - KLU in place of the Sparse solver took the demo from 231 s to 217 s at tt,
   within what the load moves a run, and was not kept.
 - The supply benches' control run now caps its step at 0.5 ns (note "Control run
-  stopped on the slot clock edge"), which it needs to finish; it took 647 s.
+  stopped on the slot clock edge"), which it needs to finish; it took 647 s. KLU
+  stopped the same run at 376 ns and failed the operating point of modes.
+- stress with a 1 ns step cap in place of the 0.5 ns print step took 15908,
+  15182, 16423 and 16153 points (ss_cold, ss_cold at 85 C, ff_hot, tt) against
+  17971, 17371, 18718 and 18363, and its margins moved by at most 0.5 mV (ss_cold,
+  +7.9 mV against +7.4 mV). Kept.
+- modes at 1e-3 with trtol 3 in place of 3e-4 (note "Converter decks stopped after
+  the multiplexer went in"). Kept.
 
 Converter decks stopped after the multiplexer went in
 -----------------------------------------------------
@@ -898,7 +905,7 @@ saved, showed:
 
 A 10 ns step cap in place of 25 ns stopped at the same instants.
 
-Fix: dc runs at reltol 2e-4 and modes at 3e-4, both with xtrtol 7. On the failing
+Fix: dc runs at reltol 2e-4 with xtrtol 7, and modes at 1e-3 with xtrtol 3. On the failing
 decks cut at 3.8 us (dc) and 9.5 us (modes), every tighter setting ran through:
 for dc 2e-4 (8055 points, 279 s), 1e-4 (10275 points, 347 s), 3e-4 with trtol 1
 (13669 points, 418 s), 3e-4 with trtol 3 (9209 points, 304 s) and 3e-4 with chgtol
@@ -913,9 +920,12 @@ and the noiseless and noisy model agreed with every code. modes at 5e-4 met at t
 but stopped at ss_cold (17.44 us, cause unrecorded) and ff_hot (23.78 us, trouble
 with node vreft). modes at 3e-4 (32003, 30454 and 33693 points, 999 to 1045 s with
 six runs side by side) and at 1e-3 with trtol 1 (36951 to 41198 points, 1100 to
-1190 s) both ran through at every corner, with 128, 471, 682 and 967 in both modes;
-3e-4 was kept as the faster. Against 22012 points at tt at 1e-3, that costs modes
-about 45 % more time.
+1190 s) both ran through at every corner, with 128, 471, 682 and 967 in both modes.
+The clean-clone run with modes at 3e-4 (commit e6cbb85) ended SIGNOFF PASS for both
+configurations, but added up 206.0 run-minutes, modes alone 65.2, in 29.6 minutes
+of wall time. modes at 1e-3 with trtol 3 then ran through at every corner with the
+same codes in 28373, 25851 and 29176 points (767 to 908 s with three runs side by
+side), 12 to 15 % fewer than at 3e-4, and was kept.
 
 Left open: the input bootstrap's half-off state at ss_cold follows from its
 source node floating as it turns off. The plan lets the multiplexer open with

@@ -13,9 +13,11 @@ def options(text):
 
 
 # CONVERTER DECKS
-@pytest.mark.parametrize("deck", ["dc.sp", "transfer.sp", "modes.sp"])
-def test_converter_decks_restore_the_default_trtol(deck):
-    assert "xtrtol=7" in options((BENCHES / deck).read_text())
+# ngspice cuts trtol to 1 in decks with XSPICE devices; dc and transfer restore 7, and modes,
+# which stopped at 7 with the multiplexer, sets 3.
+@pytest.mark.parametrize("deck, trtol", [("dc.sp", 7), ("transfer.sp", 7), ("modes.sp", 3)])
+def test_converter_decks_set_their_trtol(deck, trtol):
+    assert f"xtrtol={trtol}" in options((BENCHES / deck).read_text()).split()
 
 
 @pytest.mark.parametrize("deck", ["dc.sp", "transfer.sp", "modes.sp"])
