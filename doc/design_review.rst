@@ -245,8 +245,9 @@ names the test or run that covers it, or says that the part is not built yet.
        since the input multiplexer was built, so every one of its codes is the
        first after a channel change, without a bench of its own. Each bench runs
        at the loosest tolerance that keeps its figures and runs through: the
-       sampling run moved to 3e-4, stress stays at 1e-4, and with the
-       multiplexer dc needs 2e-4 and modes 3e-4 to run through at every corner.
+       sampling run moved to 3e-4, stress stays at 1e-4 with a 1 ns step cap,
+       and with the multiplexer dc needs 2e-4 and modes trtol 3 to run through
+       at every corner.
      - make check's run times and CPU time, recorded in the README;
        doc/failures.rst holds each cut with its runs before and after
    * - R23
