@@ -404,9 +404,9 @@ its own.
      - transistors, extracted array
    * - Margin of the worst multiplexer device to VDD + 0.1 V (stress)
      - at least 0
-     - +27.9 mV
-     - +7.4 mV
-     - +19.3 mV
+     - +28.2 mV
+     - +7.9 mV
+     - +19.4 mV
      - transistors, extracted array
 
 The sampling run, whose distortion is in the table of electrical
@@ -491,5 +491,6 @@ Every row of the specification is met at the three corners, and the project's
 own rows at the crossings ss, 1.08 V, 85 C and ff, 1.08 V, 85 C are met in CI.
 signoff/pending holds the parts not built yet (the drawn comparator, the
 foreground calibration, and one bench for both supply rows, which the locked rows
-do not allow yet) and one figure of the plan's own budget still missed, the
-settling of the drawn array's MSB at ss_cold (cdac-settling).
+do not allow yet) and two figures of the plan's own budgets still missed: the
+settling of the drawn array's MSB at ss_cold (cdac-settling), and CI's 199.1
+run-minutes against the 180 budgeted after the multiplexer (ci-run-minutes).

@@ -881,6 +881,16 @@ its tolerance, both schematics with the extracted array:
 - modes at 1e-3 with trtol 3 in place of 3e-4 (note "Converter decks stopped after
   the multiplexer went in"). Kept.
 
+With these, the clean-clone run on commit 6ba8c25 ended SIGNOFF PASS for both
+configurations and added up 199.1 run-minutes (196.3 alpsar, 2.9 cdac) in 29.3
+minutes of wall time, with 188.0 CPU minutes: within the limit of 200, but 19.1
+over the 180 budgeted after the multiplexer, so the figure stands in
+signoff/pending (ci-run-minutes). modes (50.8), dc (31.2), stress (36.2 with its
+crossing) and the two supply benches (30.2, each with the control's run over a
+fast conversion) hold three quarters of it. The same runs were slower in this run
+than side by side by hand (stress 540 to 567 s against 476 to 497 s with the 1 ns
+cap), so the total moves by some run-minutes with the load.
+
 Converter decks stopped after the multiplexer went in
 -----------------------------------------------------
 

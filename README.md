@@ -140,7 +140,7 @@ code files that both read (alpsar/codes.py) are product code with tests.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit @@commit
+The figures below come from the clean-clone run of `.ci/run` on commit 6ba8c25
 (signoff run on both configurations, SIGNOFF PASS for each). The array is
 extracted in every converter bench, in the model's block runs and in the array
 bench, and the other blocks are their schematics (signoff's table says "on the
@@ -169,7 +169,7 @@ doc/datasheet.rst gives the figures corner by corner.
 | flow_setup_slack | at least 0 | +2.85 ns (tt) |  | routed control at slow and fast, 5 % derate, flow |
 | flow_hold_slack | at least 0 | +0.10 ns (tt) |  | routed control at slow and fast, 5 % derate, flow |
 | control_fanout | at most 8 (own) | 8 (tt) |  | routed control, flow |
-| switch_stress | margin at least 0 (own) | +7.4 mV (ss_cold) | +7.4 mV to +26.9 mV | transistors, stress, multiplexer included |
+| switch_stress | margin at least 0 (own) | +7.9 mV (ss_cold) | +7.9 mV to +26.9 mV | transistors, stress, multiplexer included |
 | switch_stress_ss_low_hot | margin at least 0 (own) | +26.7 mV (ss_cold temp=85) |  | transistors, stress at ss, 1.08 V, 85 C |
 | inmux_resistance | at most 250 Ohm (own) | 225.6 Ohm (ss_cold) |  | schematic, inmux |
 | sampling_thd | at most -62.6 dBc (own) | -85.0 dBc (ss_cold) | -87.0 dBc to -85.0 dBc | transistors, extracted array, the model bench's sampling run through the multiplexer |
@@ -262,33 +262,51 @@ counts every output bit left unknown from the reset on, dout_chan and the enable
 
 ## CI run times
 
-The clean-clone run of `.ci/run` on commit e44ed94 took 20.7 minutes of wall time
-on 8 cores (1242 s, pytest and the build included), and the two configurations
-ran side by side. make check added up 143.2 run-minutes (139.8 for alpsar, 3.4 for
-cdac), and the sign-off runs used 138.3 CPU minutes of user and system time. Each
-run's time, in wall seconds as make check printed it:
+The clean-clone run of `.ci/run` on commit 6ba8c25 took 29.3 minutes of wall time
+on 8 cores (1758 s, pytest and the build included), and the two configurations
+ran side by side. make check added up 199.1 run-minutes (196.3 for alpsar, 2.9
+for cdac), and the sign-off runs used 188.0 CPU minutes of user and system time.
+Both configurations ended SIGNOFF PASS. The total is within the limit of 200, but
+over the 180 run-minutes budgeted for the converter with the multiplexer, so it
+stands in signoff/pending (ci-run-minutes). Each run's time, in wall seconds as
+make check printed it, beside the run on e44ed94 before the multiplexer (143.2
+run-minutes):
 
-| Run | s | Run | s |
+| Run | e44ed94 (s) | 6ba8c25 (s) | What changed |
 |---|---|---|---|
-| current tt | 747 | model, each corner | 204 to 229 |
-| current_slow tt | 693 | flow tt | 188 |
-| modes, each corner | 580 to 653 | array, each corner | 49 to 58 |
-| dc, each corner | 465 to 488 | mismatch, each of 31 runs | 16 to 32 |
-| transfer tt | 402 | comparator, each of 30 samples | 5 to 15 |
-| stress ss_cold at 85 C | 398 | comparator_char, each of 4 runs | 10 to 14 |
-| stress, each corner | 353 to 360 | faults, all four | 39 |
+| modes, each corner | 580 to 653 | 950 to 1093 | multiplexer in the deck; trtol 3 in place of 7, which stopped at ff_hot |
+| current_slow tt | 693 | 930 | the control's run over a fast conversion: 401 cells, 0.5 ns step cap; multiplexer in the analog run |
+| current tt | 747 | 880 | the same control run, beside the analog run with the multiplexer |
+| dc, each corner | 465 to 488 | 617 to 628 | multiplexer, scan over four channels, noiseless model; reltol 2e-4 in place of 3e-4, which stopped at ss_cold |
+| stress, each corner | 353 to 360 | 540 to 567 | the multiplexer's devices and nodes in the record; 1 ns step cap |
+| stress ss_cold at 85 C | 398 | 515 | the same |
+| transfer tt | 402 | 463 | multiplexer |
+| model, each corner | 204 to 229 | 322 to 364 | sampling run of 17 samples on four channels through the multiplexer, at reltol 3e-4 |
+| flow tt | 188 | 270 | control with the channel select and scan |
+| array, each corner | 49 to 58 | 46 to 48 | unchanged |
+| mismatch, each of 31 runs | 16 to 32 | 21 to 34 | unchanged |
+| comparator, each of 30 samples | 5 to 15 | 6 to 12 | unchanged |
+| comparator_char, each of 4 runs | 10 to 14 | 11 to 14 | unchanged |
+| faults, all four | 39 | 53 | unchanged |
+| inmux ss_cold | | 7 | new bench |
 
-What holds the total is the converter on transistors. modes (31 run-minutes),
-stress (24.5, four runs), dc (24) and the two supply-current benches (24) make
-three quarters of it. modes simulates four slow conversions of 6.4 us each. stress
-keeps its tolerances, since trtol 7 and a 5 ns step cap each moved its margin by
-more than a tenth. And the supply-current benches are held by the synthesized control's
-run over a fast conversion at 3e-4 (current and current_slow each make that run,
-because benches share no results). current and current_slow run two and three
-decks side by side, so their CPU time is larger than the wall time that make
-check adds up. The cuts and the tolerances kept are in doc/failures.rst (notes
-"CI past its CPU budget" and its second round). The run on commit 39482f5, with
-the wider drivers that were later taken out again, added up 150.9 run-minutes.
-A last clean-clone run on commit 82754b0, which differs from e44ed94 in notes and
-two blank lines, also ended SIGNOFF PASS for both configurations in 21.0
-minutes of wall time, with 146.6 run-minutes and 135.0 CPU minutes.
+dc at tt with the multiplexer, timed by `signoff sim` before the whole run, with
+other runs on the machine, took 668 s at reltol 3e-4. Priced by addition
+against e44ed94: the multiplexer's 168 MOS in every converter deck cost about 1.3
+times a time point (the demo at tt, 238.0 s against 182.8 s side by side); the
+tolerances that dc and modes need to run through with it (2e-4, and trtol 3 in
+place of 7) add about 15 % of points to dc and 30 % to modes; stress records the
+multiplexer's nodes too; the model's sampling run has 17 samples with four
+channels where it had 11 with one, at reltol 3e-4; and the control's run over a
+fast conversion, with 401 cells and a 0.5 ns step cap, is made in both current
+and current_slow (R28, one bench for both, is not built while the locked rows
+read two benches). The cuts and the settings tried are in doc/failures.rst
+(notes "CI over its run-minute budget with the multiplexer" and "Converter decks
+stopped after the multiplexer went in").
+
+Two earlier clean-clone runs of this work: on 037de41 dc at ss_cold and modes at
+ff_hot stopped with "timestep too small" (SIGNOFF FAIL, 153.0 run-minutes with
+those two runs cut short), and on e6cbb85, with dc at 2e-4 and modes at 3e-4,
+both configurations ended SIGNOFF PASS in 29.6 minutes with 206.0 run-minutes,
+over the limit of 200, before modes moved to trtol 3 and stress to a 1 ns step
+cap.
