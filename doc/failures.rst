@@ -937,8 +937,8 @@ of wall time. modes at 1e-3 with trtol 3 then ran through at every corner with t
 same codes in 28373, 25851 and 29176 points (767 to 908 s with three runs side by
 side), 12 to 15 % fewer than at 3e-4, and was kept.
 
-Left open: the input bootstrap's half-off state at ss_cold follows from its
-source node floating as it turns off. The plan lets the multiplexer open with
+Left open: the input bootstrap's half-off state at ss_cold appears to follow from
+its source node floating as it turns off; no run has isolated it. The plan lets the multiplexer open with
 the input switches or after them, never before; opening it when the drivers start
 at slot 4 would hold the input node on the channel while the input bootstraps
 turn off. That timing is not built; the half-off state misses no row, since the
