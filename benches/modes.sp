@@ -49,16 +49,14 @@ vslow_src slow_src 0 pwl(0 0 {t0+3.5*tconv} 0 {t0+3.5*tconv+0.5n} {vdd})
 
 * A relative tolerance of 1e-3 halves the run time. At tt the twelve transfer codes
 * came out the same as with 1e-4, and stayed ideal.
-* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so the deck sets it back.
-* The old array's static error put the fourth input near a code edge, where trtol 7 moved
-* its fast code at tt from 966 to 967. The fixed array gives 967 there at trtol 1, and
-* trtol 7 gave the same eight codes as trtol 1 at tt and ss_cold.
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so the deck sets its own.
+* trtol 7 gave the same eight codes as trtol 1 at tt and ss_cold, but with the multiplexer
+* it stopped at ff_hot (9.35 us, cause unrecorded), and reltol 5e-4 stopped at ss_cold and
+* ff_hot. trtol 3 ran through at every corner with the same codes and the fewest points of
+* the settings that did (doc/failures.rst, "Converter decks stopped after the multiplexer
+* went in").
 * Every clock edge is a breakpoint, so a step cap of half a clock skips none. It gave the
 * same codes as a 5 ns cap at tt, ss_cold and ff_hot.
-* With the multiplexer the deck stopped at trtol 7 at ff_hot (9.35 us, cause unrecorded),
-* and at 5e-4 at ss_cold and ff_hot. trtol 3 at 1e-3 ran it through at every corner with
-* the same codes and the fewest points of the settings that did (doc/failures.rst,
-* "Converter decks stopped after the multiplexer went in").
 .options reltol=1e-3 xtrtol=3
 .tran 0.5n {tslow+4*tlong+4*tclk} 0 25n
 

@@ -26,8 +26,8 @@ PHASE = 10  # degrees, so that no sample falls on a peak
 # fundamental on DFT bin 3 and harmonics 2 to 5 on bins 6, 8, 5 and 2, and the three
 # unselected channels carry full-scale sines on bins 1, 4 and 7, the bins left over.
 # Harmonics 6 to 8 of the selected sine fold onto those bins too, so the crosstalk read
-# there holds them as well as the coupled tones. A read slot before the first sample lets the drivers
-# start as after a read.
+# there holds them as well as the coupled tones. A read slot before the first sample lets
+# the drivers start as after a read.
 TSLOT = 50e-9
 TSAMPLE = 6 * TSLOT
 T0 = TSLOT

@@ -838,7 +838,8 @@ stall belongs to the synthesized netlist that the supply benches simulate.
 Fix: the run caps its step at 0.5 ns, the clock's own edge. At tt it finished in
 647 s (3960 points) with 45.84 pC a conversion, against 45.28 pC at reltol 1e-4
 with the same cap (787 s) and 45.99 pC with a 0.25 ns cap (725 s), runs made by
-hand on the decks of ``signoff sim``. The cap does not make the run safe at 1e-3,
+hand on the decks of ``signoff sim`` (the synthesized netlist of kit cells at
+transistor level, tt). The cap does not make the run safe at 1e-3,
 which still stopped at 126 ns.
 
 CI over its run-minute budget with the multiplexer
@@ -901,8 +902,8 @@ the fifth conversion) and modes at 9.35 us (as the latch fired in slot 14 of the
 first slow conversion). dc at tt and ff_hot and modes at tt and ss_cold met their
 rows in the same run, and every other bench passed.
 
-Cause: not traced to one device. The failing decks, run by hand with every node
-saved, showed:
+Cause: not traced to one device. The failing decks (schematics with the extracted
+array, control in d_cosim), run by hand with every node saved, showed:
 
 - at ss_cold, the n-side input node, which floats once the multiplexer and the
   input switches open together, fell from 0.716 to 0.088 V within 4 ns of the

@@ -216,7 +216,8 @@ xschem, Yosys, Magic, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and 
 sign-off command `signoff`, which the project needs and does not contain, and the
 kit's OpenROAD flow under FLOW_HOME (default /opt/orfs/flow). On a fresh machine,
 a short typical run of the whole converter on transistors, two conversions on
-channel 0 that print their codes and stop on a code from another channel (238 s at tt on this machine with
+channel 0 that print their codes and stop on a code from another channel (238 s in
+a run of `signoff sim signoff/alpsar.toml demo --corner tt` with the multiplexer,
 seven other runs beside it, schematics with the extracted array):
 
 ```
