@@ -492,5 +492,5 @@ own rows at the crossings ss, 1.08 V, 85 C and ff, 1.08 V, 85 C are met in CI.
 signoff/pending holds the parts not built yet (the drawn comparator, the
 foreground calibration, and one bench for both supply rows, which the locked rows
 do not allow yet) and two figures of the plan's own budgets still missed: the
-settling of the drawn array's MSB at ss_cold (cdac-settling), and CI's 199.1
+settling of the drawn array's MSB at ss_cold (cdac-settling), and CI's 185.4
 run-minutes against the 180 budgeted after the multiplexer (ci-run-minutes).

@@ -311,8 +311,8 @@ names the test or run that covers it, or says that the part is not built yet.
        over a fast conversion is made once; dc timed at tt with the
        multiplexer before the whole run, and each addition priced in the
        README's run-time table.
-     - make check's run times, recorded in the README: 199.1 run-minutes in
-       the clean-clone run on 6ba8c25, over the 180 budgeted after the
+     - make check's run times, recorded in the README: 185.4 run-minutes in
+       the clean-clone run on 67947e5, over the 180 budgeted after the
        multiplexer (signoff/pending, ci-run-minutes). dc at tt with the
        multiplexer took 668 s before the whole run (signoff sim). The single
        supply bench is not built: the locked rows read figures of two benches

@@ -890,7 +890,10 @@ signoff/pending (ci-run-minutes). modes (50.8), dc (31.2), stress (36.2 with its
 crossing) and the two supply benches (30.2, each with the control's run over a
 fast conversion) hold three quarters of it. The same runs were slower in this run
 than side by side by hand (stress 540 to 567 s against 476 to 497 s with the 1 ns
-cap), so the total moves by some run-minutes with the load.
+cap), so the total moves by some run-minutes with the load: the last clean-clone
+run, on commit 67947e5, which differs from 6ba8c25 in comments and notes only,
+gave the same figures and added up 185.4 run-minutes (182.8 alpsar, 2.6 cdac) in
+27.0 minutes, with 180.7 CPU minutes, still over 180.
 
 Converter decks stopped after the multiplexer went in
 -----------------------------------------------------

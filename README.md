@@ -140,7 +140,7 @@ code files that both read (alpsar/codes.py) are product code with tests.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 6ba8c25
+The figures below come from the clean-clone run of `.ci/run` on commit 67947e5
 (signoff run on both configurations, SIGNOFF PASS for each). The array is
 extracted in every converter bench, in the model's block runs and in the array
 bench, and the other blocks are their schematics (signoff's table says "on the
@@ -263,33 +263,33 @@ counts every output bit left unknown from the reset on, dout_chan and the enable
 
 ## CI run times
 
-The clean-clone run of `.ci/run` on commit 6ba8c25 took 29.3 minutes of wall time
-on 8 cores (1758 s, pytest and the build included), and the two configurations
-ran side by side. make check added up 199.1 run-minutes (196.3 for alpsar, 2.9
-for cdac), and the sign-off runs used 188.0 CPU minutes of user and system time.
+The clean-clone run of `.ci/run` on commit 67947e5 took 27.0 minutes of wall time
+on 8 cores (1618 s, pytest and the build included), and the two configurations
+ran side by side. make check added up 185.4 run-minutes (182.8 for alpsar, 2.6
+for cdac), and the sign-off runs used 180.7 CPU minutes of user and system time.
 Both configurations ended SIGNOFF PASS. The total is within the limit of 200, but
 over the 180 run-minutes budgeted for the converter with the multiplexer, so it
 stands in signoff/pending (ci-run-minutes). Each run's time, in wall seconds as
 make check printed it, beside the run on e44ed94 before the multiplexer (143.2
 run-minutes):
 
-| Run | e44ed94 (s) | 6ba8c25 (s) | What changed |
+| Run | e44ed94 (s) | 67947e5 (s) | What changed |
 |---|---|---|---|
-| modes, each corner | 580 to 653 | 950 to 1093 | multiplexer in the deck; trtol 3 in place of 7, which stopped at ff_hot |
-| current_slow tt | 693 | 930 | the control's run over a fast conversion: 401 cells, 0.5 ns step cap; multiplexer in the analog run |
-| current tt | 747 | 880 | the same control run, beside the analog run with the multiplexer |
-| dc, each corner | 465 to 488 | 617 to 628 | multiplexer, scan over four channels, noiseless model; reltol 2e-4 in place of 3e-4, which stopped at ss_cold |
-| stress, each corner | 353 to 360 | 540 to 567 | the multiplexer's devices and nodes in the record; 1 ns step cap |
-| stress ss_cold at 85 C | 398 | 515 | the same |
+| modes, each corner | 580 to 653 | 894 to 1078 | multiplexer in the deck; trtol 3 in place of 7, which stopped at ff_hot |
+| current_slow tt | 693 | 830 | the control's run over a fast conversion: 401 cells, 0.5 ns step cap; multiplexer in the analog run |
+| current tt | 747 | 854 | the same control run, beside the analog run with the multiplexer |
+| dc, each corner | 465 to 488 | 598 to 654 | multiplexer, scan over four channels, noiseless model; reltol 2e-4 in place of 3e-4, which stopped at ss_cold |
+| stress, each corner | 353 to 360 | 426 to 452 | the multiplexer's devices and nodes in the record; 1 ns step cap |
+| stress ss_cold at 85 C | 398 | 403 | the same |
 | transfer tt | 402 | 463 | multiplexer |
-| model, each corner | 204 to 229 | 322 to 364 | sampling run of 17 samples on four channels through the multiplexer, at reltol 3e-4 |
-| flow tt | 188 | 270 | control with the channel select and scan |
-| array, each corner | 49 to 58 | 46 to 48 | unchanged |
-| mismatch, each of 31 runs | 16 to 32 | 21 to 34 | unchanged |
-| comparator, each of 30 samples | 5 to 15 | 6 to 12 | unchanged |
-| comparator_char, each of 4 runs | 10 to 14 | 11 to 14 | unchanged |
-| faults, all four | 39 | 53 | unchanged |
-| inmux ss_cold | | 7 | new bench |
+| model, each corner | 204 to 229 | 297 to 329 | sampling run of 17 samples on four channels through the multiplexer, at reltol 3e-4 |
+| flow tt | 188 | 201 | control with the channel select and scan |
+| array, each corner | 49 to 58 | 42 to 46 | unchanged |
+| mismatch, each of 31 runs | 16 to 32 | 21 to 31 | unchanged |
+| comparator, each of 30 samples | 5 to 15 | 6 to 13 | unchanged |
+| comparator_char, each of 4 runs | 10 to 14 | 10 to 13 | unchanged |
+| faults, all four | 39 | 48 | unchanged |
+| inmux ss_cold | new | 6 | new bench |
 
 dc at tt with the multiplexer, timed by `signoff sim` before the whole run, with
 other runs on the machine, took 668 s at reltol 3e-4. Priced by addition
@@ -310,4 +310,5 @@ ff_hot stopped with "timestep too small" (SIGNOFF FAIL, 153.0 run-minutes with
 those two runs cut short), and on e6cbb85, with dc at 2e-4 and modes at 3e-4,
 both configurations ended SIGNOFF PASS in 29.6 minutes with 206.0 run-minutes,
 over the limit of 200, before modes moved to trtol 3 and stress to a 1 ns step
-cap.
+cap. On 6ba8c25, which differs from 67947e5 in comments and notes only, the run
+ended SIGNOFF PASS with the same figures and 199.1 run-minutes in 29.3 minutes.
